@@ -1,0 +1,32 @@
+Boxkey bias start-up after supply ramps of 1 us and 100 us
+.include cells/boxkey.sp
+
+* supply, mid-rail and source dc ramp together
+.param tramp=1u
+vdd1 vdd1 0 pwl(0 0 {tramp} {vdd})
+vcm1 vcms1 0 pwl(0 0 {tramp} {vdd/2})
+rcm1 vcms1 vcm1 50
+vsrc src 0 pwl(0 0 {tramp} {vdd/2})
+rs src in 500
+xdut in out vcm1 vdd1 0 boxkey
+
+vdd2 vdd2 0 pwl(0 0 {tramp} {vdd})
+vcm2 vcms2 0 pwl(0 0 {tramp} {vdd/2})
+rcm2 vcms2 vcm2 50
+xload out out2 vcm2 vdd2 0 boxkey
+
+* 25 us after each ramp
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 5n 26u 0 20n uic
+let iref = v(xdut.xbias.nref)/rref
+wrdata startup_1us.txt iref
+alterparam tramp=100u
+reset
+tran 20n 125u 0 50n uic
+let iref = v(xdut.xbias.nref)/rref
+wrdata startup_100us.txt iref
+.endc
+.end
