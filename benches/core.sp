@@ -1,0 +1,72 @@
+Boxkey core block: current gain, input impedance, delay and output capacitance
+.include cells/core.sp
+
+* supplies
+vdd vdd 0 {vdd}
+vddref vddref 0 {vdd}
+vcm cm 0 {vdd/2}
+ry cm y 50
+
+* bench-only bias reference, replaced by the bias block later
+ibn vddref vbn 10u
+xrefn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1
+ibp vbp 0 10u
+xrefp vbp vbp vddref vddref sg13_hv_pmos w=6u l=1u ng=1
+vcn vcn 0 1.4
+vcp vcp 0 {vdd-1.4}
+
+* stimulus and load
+ix cm x dc 0 ac 1
+rterm x cm 1e12
+vz z 0 dc {vdd/2} ac 0
+
+xcore y x z vbn vbp vcn vcp vdd 0 core
+
+.control
+* idle currents from a transient, because a failed operating point would pass silently.
+* the x stage current is read from the device itself, so it needs the schematic view.
+save vdd#branch @n.xcore.xccii.xnx.nsg13_hv_nmos[ids]
+tran 2n 1u
+meas tran supply_a avg vdd#branch from=0.5u to=1u
+meas tran xstage_a avg @n.xcore.xccii.xnx.nsg13_hv_nmos[ids] from=0.5u to=1u
+let idd = -1e6*supply_a
+let iq = 1e6*xstage_a
+echo "iq_ua = $&iq"
+echo "idd_ua = $&idd"
+
+* current gain and impedance at x
+save x vz#branch
+ac dec 200 100k 1g
+let alpha = -vz#branch
+let alpha_re = real(alpha)
+let zx = v(x)
+let zx_re = real(zx)
+let zx_mag = abs(zx)
+* lag against the dc sign of alpha_i, which is negative
+let lag = 180/pi*cph(-alpha)
+meas ac alpha_at_1m find alpha_re at=1meg
+meas ac zx_at_1m find zx_re at=1meg
+meas ac zx_peak max zx_mag from=100k to=1g
+meas ac phase_low find lag at=16.58meg
+meas ac phase_high find lag at=22meg
+meas ac phase_pole find lag at=22.5meg
+let tau_ns = -1e9*(phase_high-phase_low)/360/(22meg-16.58meg)
+let phase_deg = -phase_pole
+echo "alpha_i = $&alpha_at_1m"
+echo "ri_ohm = $&zx_at_1m"
+echo "zx_max_ohm = $&zx_peak"
+echo "tau_ns = $&tau_ns"
+echo "phase_deg = $&phase_deg"
+
+* output admittance at z with x terminated as in the filter
+alter @ix[acmag]=0
+alter @vz[acmag]=1
+alter rterm=13k
+ac lin 3 16.5meg 16.66meg
+let yz = -vz#branch
+let cz = imag(yz)/(2*pi*frequency)
+meas ac co_f find cz at=16.58meg
+let co_ff = 1e15*co_f
+echo "co_ff = $&co_ff"
+.endc
+.end
