@@ -1,0 +1,480 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import ac, startup, step, tran
+from model import equations, network
+
+ROOT = Path(__file__).resolve().parents[1]
+RANDOM = np.random.default_rng(20261225)
+
+
+def write_wrdata(path, columns):
+    """Columns in ngspice's wrdata layout, a complex vector as two columns under one name."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    lines = ["".join(f" {name:<15}" for name in names)]
+    for row in zip(*data):
+        lines.append("".join(f" {value: .8e}" for value in row) + " ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def measured(module, folder, capsys, *arguments):
+    code = module.main(["--dir", str(folder), *arguments])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    return figures(captured.out)
+
+
+def fails(module, folder, capsys, *arguments):
+    code = module.main(["--dir", str(folder), *arguments])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert captured.err.strip()
+    return captured.err
+
+
+# ac
+
+SWEEP = np.logspace(5.0, math.log10(2e9), 1 + round(100 * math.log10(2e9 / 1e5)))
+
+
+def biquad(frequency, f_p, q_p, gain=1.0):
+    s = 2j * math.pi * np.asarray(frequency)
+    omega = 2.0 * math.pi * f_p
+    return gain * omega**2 / (s**2 + s * omega / q_p + omega**2)
+
+
+def delay(frequency, seconds):
+    return np.exp(-2j * math.pi * np.asarray(frequency) * seconds)
+
+
+def pole(frequency, f_pole):
+    return 1.0 / (1.0 + 1j * np.asarray(frequency) / f_pole)
+
+
+AC_CASES = {
+    "ideal": (16.58e6, 4.0, lambda f: 1.0),
+    "delay": (16.58e6, 4.0, lambda f: delay(f, 1.5e-9)),
+    "far pole and delay": (16.58e6, 4.0, lambda f: pole(f, 166e6) * delay(f, 0.8e-9)),
+    "pole at 5 f_p": (16.58e6, 4.0, lambda f: pole(f, 5.0 * 16.58e6)),
+    "low doublet": (16.58e6, 4.0, lambda f: pole(f, 1.1 * 1.66e6) / pole(f, 1.66e6)),
+    "far zero pair": (16.58e6, 4.0, lambda f: 1.0 + 1j * f / (4.0 * 150e6) - (f / 150e6) ** 2),
+    "faulted mirror": (16.58e6, 1.6, lambda f: delay(f, 1e-9)),
+    "high q low gain": (12.0e6, 9.0, lambda f: 0.5 * delay(f, 2e-9)),
+}
+
+
+@pytest.mark.parametrize("name", AC_CASES)
+def test_ac_pole_fit(name, tmp_path, capsys):
+    f_p, q_p, extra = AC_CASES[name]
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": biquad(SWEEP, f_p, q_p) * extra(SWEEP)})
+    values = measured(ac, tmp_path, capsys)
+    assert values["fp_mhz"] == pytest.approx(f_p / 1e6, rel=2e-3)
+    assert values["qp"] == pytest.approx(q_p, rel=2e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="a pole only three times above f_p pulls q_p by 0.21 %, "
+                                         "just over the 0.2 % allowed for the fit")
+def test_ac_pole_fit_near_pole(tmp_path, capsys):
+    h = biquad(SWEEP, 16.58e6, 4.0) * pole(SWEEP, 3.0 * 16.58e6)
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": h})
+    values = measured(ac, tmp_path, capsys)
+    assert values["fp_mhz"] == pytest.approx(16.58, rel=2e-3)
+    assert values["qp"] == pytest.approx(4.0, rel=2e-3)
+
+
+def test_ac_fit_of_network_matches_its_pole():
+    design = equations.Design(r=7560.0, c=1e-12, m=0.6, n=0.8645, r_i=240.0, c_o=50e-15,
+                              alpha=-1.57, tau=1.2e-9, r_load=14150.0, c_n1=20e-15, c_x=60e-15)
+    fit = ac.fit_pole(SWEEP, network.response(design, SWEEP))
+    f_p, q_p = network.pole(design)
+    assert fit.f_p == pytest.approx(f_p, rel=2e-3)
+    assert fit.q_p == pytest.approx(q_p, rel=2e-3)
+
+
+@pytest.mark.parametrize("spike_frequency", [200e6, 900e6])
+def test_ac_stopband_takes_largest_point(spike_frequency, tmp_path, capsys):
+    h = biquad(SWEEP, 16.58e6, 4.0)
+    stop = (SWEEP >= 150e6) & (SWEEP <= 1e9)
+    h[stop] = 0.01
+    other = 900e6 if spike_frequency == 200e6 else 200e6
+    h[np.argmin(np.abs(SWEEP - spike_frequency))] = 0.03j
+    h[np.argmin(np.abs(SWEEP - other))] = 0.02
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": h})
+    values = measured(ac, tmp_path, capsys)
+    expected = 20.0 * math.log10(abs(biquad(1e5, 16.58e6, 4.0)) / 0.03)
+    assert values["stop_atten_db"] == pytest.approx(expected, abs=1e-3)
+    assert values["stop_atten_db"] > 30.0
+
+
+def test_ac_reads_signoff_dir(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": biquad(SWEEP, 16.58e6, 4.0)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    completed = subprocess.run([sys.executable, "-m", "measure.ac"], cwd=ROOT, capture_output=True,
+                               text=True, timeout=60)
+    assert completed.returncode == 0, completed.stderr
+    assert list(figures(completed.stdout)) == ["fp_mhz", "qp", "stop_atten_db"]
+
+
+def good_ac():
+    return {"frequency": SWEEP, "h": biquad(SWEEP, 16.58e6, 4.0)}
+
+
+def ac_missing_column(path):
+    write_wrdata(path, {"frequency": SWEEP, "g": biquad(SWEEP, 16.58e6, 4.0)})
+
+
+def ac_real_only(path):
+    write_wrdata(path, {"frequency": SWEEP, "h": np.abs(biquad(SWEEP, 16.58e6, 4.0))})
+
+
+def ac_garbled(path):
+    write_wrdata(path, good_ac())
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ac_short_line(path):
+    write_wrdata(path, good_ac())
+    lines = path.read_text().splitlines()
+    lines[150] = " ".join(lines[150].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ac_not_finite(path):
+    h = biquad(SWEEP, 16.58e6, 4.0)
+    h[100] = np.nan
+    write_wrdata(path, {"frequency": SWEEP, "h": h})
+
+
+def ac_few_points(path):
+    frequency = np.logspace(5.0, math.log10(2e9), 12)
+    write_wrdata(path, {"frequency": frequency, "h": biquad(frequency, 16.58e6, 4.0)})
+
+
+def ac_no_peak(path):
+    write_wrdata(path, {"frequency": SWEEP, "h": pole(SWEEP, 16.58e6) ** 2})
+
+
+def ac_short_sweep(path):
+    frequency = SWEEP[SWEEP <= 500e6]
+    write_wrdata(path, {"frequency": frequency, "h": biquad(frequency, 16.58e6, 4.0)})
+
+
+def ac_empty(path):
+    path.write_text("")
+
+
+AC_FAULTS = [ac_missing_column, ac_real_only, ac_garbled, ac_short_line, ac_not_finite, ac_few_points,
+             ac_no_peak, ac_short_sweep, ac_empty]
+
+
+@pytest.mark.parametrize("fault", AC_FAULTS, ids=lambda fault: fault.__name__)
+def test_ac_bad_input_fails(fault, tmp_path, capsys):
+    fault(tmp_path / "ac.txt")
+    fails(ac, tmp_path, capsys)
+
+
+def test_ac_missing_file_fails(tmp_path, capsys):
+    assert "ac.txt" in fails(ac, tmp_path, capsys)
+
+
+def test_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    completed = subprocess.run([sys.executable, "-m", "measure.ac"], cwd=ROOT, capture_output=True,
+                               text=True, timeout=60)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "SIGNOFF_DIR" in completed.stderr
+
+
+# tran
+
+TONE = 2e6
+
+
+def uneven_time(end, smallest, largest):
+    steps = RANDOM.uniform(smallest, largest, int(2.0 * end / smallest))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time < end]
+    return np.append(time, end)
+
+
+def tran_columns(gain=0.95, hd3_dbc=-55.0, power=4.6e-3, end=3.3e-6):
+    time = uneven_time(end, 0.2e-9, 1.5e-9)
+    phase = 2.0 * math.pi * TONE * time
+    amplitude = 0.25
+    third = gain * amplitude * 10.0 ** (hd3_dbc / 20.0)
+    settled = time > end - 4.5 / TONE
+    # the first part of the run is off on purpose, so only the last four periods give the answer
+    early_gain = np.where(settled, gain, 1.3 * gain)
+    vin = 1.65 + amplitude * np.sin(phase)
+    vout = 1.6 + early_gain * amplitude * np.sin(phase - 0.4) + third * np.sin(3.0 * phase + 1.0)
+    pdd = np.where(settled, power, 2.0 * power) + 0.5e-3 * np.sin(2.0 * phase)
+    return {"time": time, "vin": vin, "vout": vout, "pdd": pdd}
+
+
+@pytest.mark.parametrize("gain, hd3_dbc, power", [(0.95, -55.0, 4.6e-3), (1.05, -42.0, 6.8e-3)])
+def test_tran_figures(gain, hd3_dbc, power, tmp_path, capsys):
+    write_wrdata(tmp_path / "tran.txt", tran_columns(gain, hd3_dbc, power))
+    values = measured(tran, tmp_path, capsys, "--freq", "2e6", "--periods", "4")
+    assert values["pass_gain_db"] == pytest.approx(20.0 * math.log10(gain), abs=2e-3)
+    assert values["hd3_dbc"] == pytest.approx(hd3_dbc, abs=0.05)
+    assert values["power_mw"] == pytest.approx(1e3 * power, rel=1e-3)
+
+
+def test_tran_interpolation_adds_no_distortion(tmp_path, capsys):
+    write_wrdata(tmp_path / "tran.txt", tran_columns(hd3_dbc=-150.0))
+    values = measured(tran, tmp_path, capsys)
+    assert values["hd3_dbc"] < -100.0
+
+
+def tran_negative_power(path):
+    columns = tran_columns()
+    columns["pdd"] = -columns["pdd"]
+    write_wrdata(path, columns)
+
+
+def tran_short_run(path):
+    write_wrdata(path, tran_columns(end=1.5e-6))
+
+
+def tran_missing_column(path):
+    columns = tran_columns()
+    del columns["pdd"]
+    write_wrdata(path, columns)
+
+
+def tran_sparse(path):
+    columns = tran_columns()
+    write_wrdata(path, {name: values[::40] for name, values in columns.items()})
+
+
+def tran_backwards(path):
+    columns = tran_columns()
+    columns["time"][500], columns["time"][501] = columns["time"][501], columns["time"][500]
+    write_wrdata(path, columns)
+
+
+def tran_garbled(path):
+    write_wrdata(path, tran_columns())
+    with path.open("a") as handle:
+        handle.write(" 3.4e-06 1.65 1.6 garbage\n")
+
+
+TRAN_FAULTS = [tran_negative_power, tran_short_run, tran_missing_column, tran_sparse, tran_backwards, tran_garbled]
+
+
+@pytest.mark.parametrize("fault", TRAN_FAULTS, ids=lambda fault: fault.__name__)
+def test_tran_bad_input_fails(fault, tmp_path, capsys):
+    fault(tmp_path / "tran.txt")
+    fails(tran, tmp_path, capsys)
+
+
+def test_tran_missing_file_fails(tmp_path, capsys):
+    fails(tran, tmp_path, capsys)
+
+
+# step
+
+def step_columns(q_p, f_p=16.58e6, t_step=100e-9, size=0.05, periods=14.0):
+    """Step response of a lowpass biquad, written from its closed form."""
+    time = uneven_time(t_step + periods / f_p, 0.05e-9, 0.2e-9)
+    omega = 2.0 * math.pi * f_p
+    zeta = 1.0 / (2.0 * q_p)
+    omega_d = omega * math.sqrt(1.0 - zeta**2)
+    elapsed = np.clip(time - t_step, 0.0, None)
+    response = 1.0 - np.exp(-zeta * omega * elapsed) * (
+        np.cos(omega_d * elapsed) + zeta / math.sqrt(1.0 - zeta**2) * np.sin(omega_d * elapsed))
+    return {"time": time, "vout": 1.6 + size * response}
+
+
+def expected_ring_decay(q_p, f_p=16.58e6):
+    zeta = 1.0 / (2.0 * q_p)
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1.0 - zeta**2))
+    omega = 2.0 * math.pi * f_p
+    omega_d = omega * math.sqrt(1.0 - zeta**2)
+    elapsed = np.linspace(8.0 / f_p, 10.0 / f_p, 200001)
+    deviation = np.exp(-zeta * omega * elapsed) * (
+        np.cos(omega_d * elapsed) + zeta / math.sqrt(1.0 - zeta**2) * np.sin(omega_d * elapsed))
+    envelope = math.exp(-zeta * omega * 8.0 / f_p) / math.sqrt(1.0 - zeta**2)
+    return 20.0 * math.log10(np.abs(deviation).max() / overshoot), 20.0 * math.log10(envelope / overshoot)
+
+
+@pytest.mark.parametrize("q_p", [3.0, 4.0, 8.0])
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_step_ring_decay(q_p, size, tmp_path, capsys):
+    write_wrdata(tmp_path / "step.txt", step_columns(q_p, size=size))
+    values = measured(step, tmp_path, capsys, "--t-step", "100e-9", "--fp", "16.58e6")
+    exact, envelope = expected_ring_decay(q_p)
+    assert values["ring_decay_db"] == pytest.approx(exact, abs=0.05)
+    assert envelope - 3.5 < values["ring_decay_db"] <= envelope + 0.05
+
+
+def test_step_q4_passes_and_q10_fails_the_limit(tmp_path, capsys):
+    write_wrdata(tmp_path / "step.txt", step_columns(4.0))
+    assert measured(step, tmp_path, capsys, "--t-step", "100e-9")["ring_decay_db"] < -40.0
+    write_wrdata(tmp_path / "step.txt", step_columns(12.0))
+    assert measured(step, tmp_path, capsys, "--t-step", "100e-9")["ring_decay_db"] > -20.0
+
+
+def step_no_overshoot(path):
+    columns = step_columns(4.0)
+    time = columns["time"]
+    elapsed = np.clip(time - 100e-9, 0.0, None)
+    columns["vout"] = 1.6 + 0.05 * (1.0 - np.exp(-elapsed / 5e-9))
+    write_wrdata(path, columns)
+
+
+def step_short_run(path):
+    write_wrdata(path, step_columns(4.0, periods=9.0))
+
+
+def step_flat(path):
+    columns = step_columns(4.0)
+    columns["vout"] = np.full_like(columns["time"], 1.6)
+    write_wrdata(path, columns)
+
+
+def step_garbled(path):
+    write_wrdata(path, step_columns(4.0))
+    text = path.read_text().splitlines()
+    text.insert(300, "Error: timestep too small")
+    path.write_text("\n".join(text) + "\n")
+
+
+STEP_FAULTS = [step_no_overshoot, step_short_run, step_flat, step_garbled]
+
+
+@pytest.mark.parametrize("fault", STEP_FAULTS, ids=lambda fault: fault.__name__)
+def test_step_bad_input_fails(fault, tmp_path, capsys):
+    fault(tmp_path / "step.txt")
+    fails(step, tmp_path, capsys, "--t-step", "100e-9")
+
+
+def test_step_missing_file_fails(tmp_path, capsys):
+    fails(step, tmp_path, capsys, "--t-step", "100e-9")
+
+
+# startup
+
+DESIGN_CURRENT = 10e-6
+
+
+def settling_trace(ramp, delay_after_ramp, time_constant, end_after_ramp=25e-6, final=DESIGN_CURRENT,
+                   glitch=None):
+    time = np.sort(np.concatenate([uneven_time(ramp + end_after_ramp, 2e-9, 50e-9),
+                                   np.linspace(0.0, ramp + end_after_ramp, 2001)]))
+    time = np.unique(time)
+    start = ramp + delay_after_ramp
+    iref = np.where(time > start, final * (1.0 - np.exp(-(time - start) / time_constant)), 0.0)
+    if glitch is not None:
+        iref = iref + np.where(np.abs(time - glitch) < 50e-9, 0.1 * final, 0.0)
+    return {"time": time, "iref": iref}
+
+
+def settled_after(delay_after_ramp, time_constant):
+    return delay_after_ramp + time_constant * math.log(1.0 / 0.02)
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_startup_takes_worse_run(worse_first, tmp_path, capsys):
+    slow, fast = (0.3e-6, 1.0e-6), (0.2e-6, 0.4e-6)
+    first, second = (slow, fast) if worse_first else (fast, slow)
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, *first))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, *second))
+    values = measured(startup, tmp_path, capsys, "--ramps", "1e-6,100e-6", "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(1e6 * settled_after(*slow), rel=2e-3)
+
+
+def test_startup_counts_from_last_entry(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, glitch=7e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(6.0 + 0.05, abs=0.02)
+
+
+def test_startup_settled_before_ramp_end_counts_zero(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, -60e-6, 1e-6))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(1e6 * settled_after(0.2e-6, 0.4e-6), rel=2e-3)
+
+
+@pytest.mark.parametrize("final", [1e-9, 30e-6, -10e-6])
+@pytest.mark.parametrize("dead_first", [True, False])
+def test_startup_dead_bias_reports_run_length(final, dead_first, tmp_path, capsys):
+    dead = settling_trace(1e-6 if dead_first else 100e-6, 0.2e-6, 0.4e-6, end_after_ramp=24e-6, final=final)
+    alive = settling_trace(100e-6 if dead_first else 1e-6, 0.2e-6, 0.4e-6)
+    files = ("startup_1us.txt", "startup_100us.txt") if dead_first else ("startup_100us.txt", "startup_1us.txt")
+    write_wrdata(tmp_path / files[0], dead)
+    write_wrdata(tmp_path / files[1], alive)
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(24.0, rel=1e-6)
+
+
+def startup_short_run(folder):
+    write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, end_after_ramp=8e-6, final=1e-9))
+    write_wrdata(folder / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+
+
+def startup_one_file(folder):
+    write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+
+
+def startup_garbled(folder):
+    write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+    write_wrdata(folder / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    path = folder / "startup_100us.txt"
+    path.write_text(path.read_text().replace("e-05", "e-O5", 3))
+
+
+def startup_wrong_column(folder):
+    write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+    trace = settling_trace(100e-6, 0.2e-6, 0.4e-6)
+    write_wrdata(folder / "startup_100us.txt", {"time": trace["time"], "i(vref)": trace["iref"]})
+
+
+STARTUP_FAULTS = [startup_short_run, startup_one_file, startup_garbled, startup_wrong_column]
+
+
+@pytest.mark.parametrize("fault", STARTUP_FAULTS, ids=lambda fault: fault.__name__)
+def test_startup_bad_input_fails(fault, tmp_path, capsys):
+    fault(tmp_path)
+    fails(startup, tmp_path, capsys, "--design", "10e-6")
+
+
+@pytest.mark.parametrize("arguments", [
+    ("--ramps", "1e-6", "--design", "10e-6"),
+    ("--ramps", "1e-6,x", "--design", "10e-6"),
+    ("--ramps", "100e-6,1e-6,1e-6", "--design", "10e-6"),
+    ("--design=-10e-6",),
+    ("--design", "ten"),
+    (),
+])
+def test_startup_bad_arguments_fail(arguments, tmp_path, capsys):
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    fails(startup, tmp_path, capsys, *arguments)
