@@ -1,0 +1,47 @@
+* bias block testbench: supply ramp start-up and unit currents
+
+.include cells/bias.sp
+
+* 1 us supply ramp from t = 0
+vdd vdd 0 pwl(0 0 1u {vdd})
+xbias vdd 0 vbn vbp vcn vcp bias
+
+* unit current sources held at mid-supply
+vmid mid 0 pwl(0 0 1u {vdd/2})
+vsense_n mid dn 0
+xunit_n dn vbn 0 0 sg13_hv_nmos w=2u l=1u
+vdd_unit vddu 0 pwl(0 0 1u {vdd})
+vsense_p dp mid 0
+xunit_p dp vbp vddu vddu sg13_hv_pmos w=6u l=1u
+
+.control
+save v(xbias.nref) v(vbn) v(vbp) v(vcn) v(vcp) i(vdd) i(vsense_n) i(vsense_p)
+tran 5n 25u
+
+* final values over the last microsecond
+meas tran vref_final avg v(xbias.nref) from=24u to=25u
+meas tran vbn_v avg v(vbn) from=24u to=25u
+meas tran vbp_v avg v(vbp) from=24u to=25u
+meas tran vcn_v avg v(vcn) from=24u to=25u
+meas tran vcp_v avg v(vcp) from=24u to=25u
+meas tran idd_final avg i(vdd) from=24u to=25u
+meas tran iunit_n avg i(vsense_n) from=24u to=25u
+meas tran iunit_p avg i(vsense_p) from=24u to=25u
+let iref_ua = vref_final/13.04k*1e6
+let idd_ua = -idd_final*1e6
+let iunit_n_ua = iunit_n*1e6
+let iunit_p_ua = iunit_p*1e6
+
+* start-up time after the ramp ends at 1 us
+let settle_error = abs(v(xbias.nref)/vref_final - 1)
+meas tran t_settle when settle_error=0.02 cross=last
+let t_start_us = max(t_settle - 1u, 0)*1e6
+* a loop that never started settles to nothing, so it gets the whole run
+if iref_ua < 5 or iref_ua > 20
+  let t_start_us = 24
+end
+
+print iref_ua vbn_v vbp_v vcn_v vcp_v idd_ua t_start_us iunit_n_ua iunit_p_ua
+.endc
+
+.end
