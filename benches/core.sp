@@ -1,5 +1,6 @@
 Boxkey core block: current gain, input impedance, delay and output capacitance
 .include cells/core.sp
+.include cells/bias.sp
 
 * supplies
 vdd vdd 0 {vdd}
@@ -7,13 +8,8 @@ vddref vddref 0 {vdd}
 vcm cm 0 {vdd/2}
 ry cm y 50
 
-* bench-only bias reference, replaced by the bias block later
-ibn vddref vbn 10u
-xrefn vbn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1
-ibp vbp 0 10u
-xrefp vbp vbp vddref vddref sg13_hv_pmos w=6u l=1u ng=1
-vcn vcn 0 1.4
-vcp vcp 0 {vdd-1.4}
+* bias on its own supply, so idd_ua counts the core alone
+xbias vddref 0 vbn vbp vcn vcp bias
 
 * stimulus and load
 ix cm x dc 0 ac 1

@@ -21,12 +21,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 5n 26u 0 20n uic
-let iref = v(xdut.xbias.nref)/rref
+let iref = v(xdut.xbias.nref)/13.04k
 wrdata startup_1us.txt iref
 alterparam tramp=100u
 reset
 tran 20n 125u 0 50n uic
-let iref = v(xdut.xbias.nref)/rref
+let iref = v(xdut.xbias.nref)/13.04k
 wrdata startup_100us.txt iref
 .endc
 .end

@@ -32,14 +32,14 @@ xcbp VBP VDD cap_cmim w=20u l=20u ; 0.6 pF
 xcbn VBN VSS cap_cmim w=20u l=20u ; 0.6 pF
 
 * wire loads
-cw_vbn VBN VSS 10f
-cw_vbp VBP VSS 10f
-cw_vcn VCN VSS 10f
-cw_vcp VCP VSS 10f
-cw_nref nref VSS 2f
-cw_ncn ncn VSS 2f
-cw_ncp ncp VSS 2f
-cw_nstart nstart VSS 2f
-cw_npull npull VSS 1f
+xcw_vbn VBN VSS cparasitic c=10f
+xcw_vbp VBP VSS cparasitic c=10f
+xcw_vcn VCN VSS cparasitic c=10f
+xcw_vcp VCP VSS cparasitic c=10f
+xcw_nref nref VSS cparasitic c=2f
+xcw_ncn ncn VSS cparasitic c=2f
+xcw_ncp ncp VSS cparasitic c=2f
+xcw_nstart nstart VSS cparasitic c=2f
+xcw_npull npull VSS cparasitic c=1f
 
 .ends bias

@@ -19,9 +19,9 @@ xiso1 nb VDD VSS isolbox w=10u l=8u
 xiso2 OUT VDD VSS isolbox w=14u l=14u
 
 * wire loads
-cw_in IN VSS 2f
-cw_na na VSS 3f
-cw_nb nb VSS 3f
-cw_out OUT VSS 10f
+xcw_in IN VSS cparasitic c=2f
+xcw_na na VSS cparasitic c=3f
+xcw_nb nb VSS cparasitic c=3f
+xcw_out OUT VSS cparasitic c=10f
 
 .ends buffer

@@ -30,14 +30,14 @@ xncopy ZPC DN VSS VSS sg13_hv_nmos w=40u l=2u ng=4 ; same as xndiode
 xnccasc ZP VCN ZPC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; same as xndcasc
 
 * wire loads
-cw_a A VSS 3f
-cw_b B VSS 3f
-cw_x X VSS 10f
-cw_dp DP VSS 5f
-cw_dn DN VSS 5f
-cw_dpc DPC VSS 2f
-cw_dnc DNC VSS 2f
-cw_znc ZNC VSS 2f
-cw_zpc ZPC VSS 2f
+xcw_a A VSS cparasitic c=3f
+xcw_b B VSS cparasitic c=3f
+xcw_x X VSS cparasitic c=10f
+xcw_dp DP VSS cparasitic c=5f
+xcw_dn DN VSS cparasitic c=5f
+xcw_dpc DPC VSS cparasitic c=2f
+xcw_dnc DNC VSS cparasitic c=2f
+xcw_znc ZNC VSS cparasitic c=2f
+xcw_zpc ZPC VSS cparasitic c=2f
 
 .ends ccii

@@ -2,10 +2,11 @@
 
 .subckt rc_net IN X N1 Z VCM VSS
 
-* rppd at w=2u: l = (R - 27.3 ohm) * 2.006u / 260 ohm
-xrin IN X VSS rppd w=2u l=95.46u b=0    ; r_in 12.40k, sets -0.1 dB from in to out
-xrdn N1 VCM VSS rppd w=2u l=61.69u b=0  ; r/n 8.023k for r = 7.06k, n = 0.88
-xrmn N1 Z VSS rppd w=2u l=47.73u b=0    ; r*n 6.213k
+* rppd at w=2u is 129.2 ohm/um plus 35 ohm of heads at tt
+* r = 7233 ohm and n = 0.8541 after predistortion and one correction from simulation
+xrin IN X VSS rppd w=2u l=98.93u b=0    ; r_in 12.82k, -0.1 dB from in to out with the buffer's loss
+xrdn N1 VCM VSS rppd w=2u l=65.27u b=0  ; r/n 8.469k
+xrmn N1 Z VSS rppd w=2u l=47.54u b=0    ; r*n 6.178k
 
 * mim, bottom plate on the low-impedance side
 xcdm N1 X cap_cmim w=33.28u l=33.28u    ; c/m 1.667p for c = 1p, m = 0.6
