@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 
-.PHONY: all filter test pytest signoff
+.PHONY: all filter plot test pytest signoff
 
 all: filter
 
@@ -10,6 +10,11 @@ all: filter
 filter:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
+
+# doc/response_tt.png, from the ac testbench at tt
+plot:
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
+	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
 
 test: pytest signoff
 

@@ -21,7 +21,7 @@ The architecture was read against the specification and the paper by independent
      - Absolute phase ceilings let f_p and q_p leave their windows when the lag moves between corners (11.3 MHz, q_p 4.84, 22.2 MHz in three worked cases).
      - High
      - The lag is budgeted as a change from tt (+4 to -2 degrees) and alpha_I within 0.4 %, held by the constant-gm bias.
-     - The core testbench prints tau_ns, phase_deg and alpha_i at every corner it is run at. Rows fp and qp over the four corners.
+     - Rows fp and qp at the four corners. The core testbench prints tau_ns, phase_deg and alpha_i, so far run at tt for the predistortion.
    * - 3
      - Gain taken from the source rather than from IN reads 0.33 dB low, so a filter at +0.45 dB from IN to OUT would pass the passband row.
      - Medium
@@ -36,12 +36,12 @@ The architecture was read against the specification and the paper by independent
      - One 50 ohm VCM feed shared by both biquads lets the load's resonance move VCM, reading q_p 3.4 % high.
      - Medium
      - Each biquad has its own VCM source and 50 ohm.
-     - benches/fixture.sp, used by every filter testbench.
+     - benches/fixture.sp (ac, tran, step and offset testbenches) and benches/startup.sp.
    * - 6
      - A beta multiplier stuck at zero current is "within 2 % of its final value" at once, so the start-up time reads 0 and a start-up fault cannot fail.
      - High
      - The final reference current must lie within 0.5 to 2 times its design value, or the figure is the run length. Supplies, VCM and the source DC ramp together.
-     - Row startup, the planted fault with a start-up device that never conducts, and tests/test_measure.py.
+     - Row startup at the four corners, the planted fault with a start-up device that never conducts, and the start-up tests in tests/test_measure.py.
    * - 7
      - Once core is drawn, a schematic-only patch to the gain mirror no longer changes what is simulated, so the 8:6 fault would pass.
      - High
@@ -51,7 +51,7 @@ The architecture was read against the specification and the paper by independent
      - Headroom checked at the cold corner misses the current-source stacks, which a constant-gm bias makes tightest hot (1.8 times the tt Vdsat at ss, bcs passives, 125 C).
      - High
      - Current-source stacks are checked at slow_hot and at an added crossing (ss, bcs, 125 C, 3.0 V), gate-source stacks at slow_cold.
-     - Rows hd3 and passband at slow_hot. The crossing runs are pending.
+     - Rows passband and hd3 (stretch) at slow_hot. The crossing runs are pending.
    * - 9
      - Matching, mirror poles and headroom did not close at 0.3 % per mirror level (a 62 MHz mirror pole, or a copy that no longer fits under X at slow_cold).
      - Medium
