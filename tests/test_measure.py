@@ -8,6 +8,7 @@ import pytest
 
 from measure import ac, startup, step, tran
 from model import equations, network
+from tests.figures import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 RANDOM = np.random.default_rng(20261225)
@@ -28,14 +29,6 @@ def write_wrdata(path, columns):
     for row in zip(*data):
         lines.append("".join(f" {value: .8e}" for value in row) + " ")
     path.write_text("\n".join(lines) + "\n")
-
-
-def figures(text):
-    result = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        result[name] = float(value)
-    return result
 
 
 def measured(module, folder, capsys, *arguments):

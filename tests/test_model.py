@@ -9,6 +9,7 @@ import pytest
 
 from model import equations, network, predistort
 from model.case import CaseError, parse_case
+from tests.figures import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
@@ -180,14 +181,6 @@ def test_n_correction():
 
 
 # command
-
-def figures(text):
-    result = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        result[name] = float(value)
-    return result
-
 
 def test_command_paper_case():
     completed = subprocess.run([sys.executable, "-m", "model.predistort", str(CASES / "paper_phase.toml")],
