@@ -4,13 +4,13 @@ Boxkey design note
 Circuit
 -------
 
-The conveyor (cells/ccii.sp) is a class-AB translinear follower. Y drives an NMOS and a PMOS level shifter, each fed with 50 µA, and their sources drive the gates of the NMOS and PMOS X-stage devices, which carry about 200 µA in a translinear loop and hold X at Y. Each level shifter is sized so that its gate-source voltage at 50 µA equals that of the opposite X device at 200 µA, which sets the quiescent current and keeps X within a few millivolts of Y at tt. A 0.5 pF MIM capacitor from each X-stage gate to Y keeps the impedance at X low above 100 MHz, where the 50 µA shifters alone cannot hold the gates. The drain current of each X device is copied 1:1 by cascoded PMOS and NMOS mirrors with L of 1 µm or more onto ZN and ZP. Each diode is cascoded like its copy, with its gate taken above the cascode, so diode and copy see the same drain voltage.
+The conveyor (cells/ccii.sp) is a class-AB translinear follower. Y drives an NMOS and a PMOS level shifter, each fed with 50 µA, and their sources drive the gates of the NMOS and PMOS X-stage devices, which carry about 200 µA in a translinear loop and hold X at Y. Each level shifter is sized so that its gate-source voltage at 50 µA equals that of the opposite X device at 200 µA, which sets the quiescent current and keeps X within a few millivolts of Y at tt (3 mV in the core testbench, schematic). A 0.5 pF MIM capacitor from each X-stage gate to Y keeps the impedance at X low above 100 MHz, where the 50 µA shifters alone cannot hold the gates. The drain current of each X device is copied 1:1 by cascoded PMOS and NMOS mirrors with L of 1 µm or more onto ZN and ZP. Each diode is cascoded like its copy, with its gate taken above the cascode, so diode and copy see the same drain voltage.
 
 The gain mirror (cells/gain_mirror.sp) takes ZN and ZP into NMOS and PMOS input diodes of five units and drives eight units of each into Z. Every unit is one device with its own rppd degeneration resistor (0.20 V NMOS, 0.23 V PMOS), so the ratio is set by unit count alone and can be drawn common-centroid. A current into X raises the PMOS X device's current and lowers the NMOS one's, so 1.6 times the difference leaves Z. With this sign the network sees a negative current gain, as the lowpass Sallen-Key needs.
 
 The bias (cells/bias.sp) is a beta multiplier with a 1:4 NMOS pair on a 13.0 kΩ rppd resistor, designed for 10 µA. A unit NMOS (w = 2 µm, l = 1 µm) on VBN and a unit PMOS (w = 6 µm, l = 1 µm) on VBP carry 10 µA each at tt, and every current source is built from these units. The cascode gates VCN and VCP come from unit diodes on rppd, which place a cascode's source 0.45 V from its rail. The start-up device pulls VBP down only while VBN is low, and a sense device two units wide holds its gate near VSS whenever the loop runs. Capacitors from VBP to VDD and from VBN to VSS keep a fast supply ramp from starting the loop by itself, so the loop does rely on the start-up device.
 
-The buffer (cells/buffer.sp) is a diamond source follower with 30 µA input followers and an output pair near 180 µA. Its NMOS followers sit in isolated p-wells with their bodies on their sources, because with the bodies on VSS body effect cost 1.8 dB of gain and left 0.15 V of headroom at 3.0 V. Its input capacitance is about 8 fF at tt (buffer testbench), small against the 20 fF that lowers q_p by 5 %.
+The buffer (cells/buffer.sp) is a diamond source follower with 30 µA input followers and an output pair near 180 µA. Its NMOS followers sit in isolated p-wells with their bodies on their sources, because with the bodies on VSS body effect cost 1.8 dB of gain and left 0.15 V of headroom at 3.0 V. Its input capacitance is about 8 fF at tt (buffer testbench, schematic), small against the 20 fF that lowers q_p by 5 %.
 
 The network (cells/rc_net.sp) uses rppd resistors 2 µm wide and MIM capacitors. The bottom plate of each capacitor faces the low-impedance side (X and VCM), and estimated wire and plate loads are added as the kit's cparasitic elements until the cells are drawn.
 
@@ -73,8 +73,8 @@ Open points
 
 These were seen in block testbenches on the schematic and are left for the corner work.
 
-* The NMOS gain-mirror units keep only 67 mV above saturation at tt and enter triode at slow_hot (core testbench with an ideal reference). HD3 at slow_hot is -48.7 dBc against the -50 dBc stretch row, which fits this.
-* alpha_I drifted 0.85 % between tt and slow_hot in the core testbench with an ideal reference, against a 0.4 % budget. With the real bias the filter's q_p stays between 3.83 and 3.97 over the four corners.
+* The NMOS gain-mirror units keep only 67 mV above saturation at tt and enter triode at slow_hot (core testbench with an ideal reference). HD3 at slow_hot is -48.7 dBc against the -50 dBc stretch row (tran testbench in the sign-off run, schematic), which fits this.
+* alpha_I drifted 0.85 % between tt and slow_hot in the core testbench with an ideal reference, against a 0.4 % budget. With the real bias the filter's q_p stays between 3.83 and 3.97 over the four corners (ac testbench in the sign-off run, schematic).
 * The mirror poles are estimated at 185 MHz to 210 MHz from phase slopes, below the 300 MHz of the plan, although the total delay (1.32 ns at tt) is within its 1.7 ns budget.
 * The buffer's offset reaches -60 mV at slow_hot in the buffer testbench, and about 60 mV at sf and fs in plain ngspice runs of the same testbench, because the PMOS and NMOS gate voltages do not track. The next biquad's R_in then carries a few microamperes of DC.
 * The bias' unit NMOS current moves from 9.6 µA to 10.4 µA between 3.0 V and 3.6 V at tt (plain ngspice runs of the bias testbench), because the loop is not cascoded.
