@@ -13,10 +13,10 @@ xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.1
 * a unit diode over 0.45 V of rppd puts a unit-density cascode source at 0.45 V from its rail
 xmp3 VCN VBP VDD VDD sg13_hv_pmos w=6u l=1u ; 10 uA
 xmn3 VCN VCN ncn VSS sg13_hv_nmos w=2u l=1u ; unit density, body on VSS like the cascodes
-xrcn ncn VSS VSS rppd w=1u l=173u ; 44.5 kohm
+xrcn ncn VSS VSS rppd w=1u l=150u ; 38.6 kohm
 xmn4 VCP VBN VSS VSS sg13_hv_nmos w=2u l=1u ; 10 uA
-xmp4 VCP VCP ncp VDD sg13_hv_pmos w=6u l=1u ; unit density, body on VDD
-xrcp VDD ncp VSS rppd w=1u l=173u ; 44.5 kohm
+xmp4 VCP VCP ncp ncp sg13_hv_pmos w=6u l=1u ; unit density, own well like the pmos cascodes
+xrcp VDD ncp VSS rppd w=1u l=149u ; 38.6 kohm
 
 * start-up
 * msense must beat the pull-up at every corner, or mstart stays partly on

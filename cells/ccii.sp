@@ -2,32 +2,42 @@
 
 .subckt ccii Y X ZN ZP VBN VBP VCN VCP VDD VSS
 
-* level shifters
+* translinear loop
+* each x device sits in a loop with a diode of its own type at the same vsb, so the x stage
+* runs at four times the loop current at every corner
 xpsource A VBP VDD VDD sg13_hv_pmos w=30u l=1u ng=5 ; five bias units, 50 ua
-xpshift VSS Y A A sg13_hv_pmos w=5.2u l=0.4u ng=1 ; vsg at 50 ua equals the nmos x device vgs at 200 ua
-xnshift VDD Y B VSS sg13_hv_nmos w=44u l=0.45u ng=4 ; vgs at 50 ua equals the pmos x device vsg at 200 ua
+xnloop A A Y VSS sg13_hv_nmos w=22u l=0.45u ng=2 ; a quarter of xnx
+xploop B B Y Y sg13_hv_pmos w=33u l=0.4u ng=3 ; a quarter of xpx, own well like xpx
 xnsink B VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=5 ; five bias units, 50 ua
 
-* the level shifters are weak at 50 ua, so both gates are held to y by a
+* the loop diodes are weak at 50 ua, so both gates are held to y by a
 * capacitor to keep abs(z_x) low above 100 mhz
 xcbypassa A Y cap_cmim w=18u l=18u ; 0.5 pf, several times the x device cgs
 xcbypassb B Y cap_cmim w=18u l=18u ; 0.5 pf
 
 * x stage
-xnx DP A X VSS sg13_hv_nmos w=64u l=0.45u ng=4 ; 200 ua, gm+gmb near 2.3 ms
-xpx DN B X X sg13_hv_pmos w=104u l=0.4u ng=8 ; 200 ua, gm near 1.9 ms, r_i near 240 ohm with xnx
+xnx DP A X VSS sg13_hv_nmos w=88u l=0.45u ng=8 ; 180 ua, wide so vdsat fits at 1.5 times the current hot
+xpx DN B X X sg13_hv_pmos w=132u l=0.4u ng=12 ; 180 ua, r_i near 235 ohm with xnx
 
 * 1:1 copies
 * each diode is cascoded like its copy, with its gate taken above the cascode,
 * so diode and copy see the same vds and the x stage keeps its headroom
-xpdiode DPC DP VDD VDD sg13_hv_pmos w=64u l=1u ng=8 ; 64 um2 for 0.25 % sigma at gm/id near 5
+xpdiode DPC DP DPS VDD sg13_hv_pmos w=128u l=0.5u ng=8 ; 64 um2 for 0.25 % sigma, short l for vsg headroom under xnx
 xpdcasc DP VCP DPC DPC sg13_hv_pmos w=64u l=0.4u ng=8 ; own well lowers vsg, leaves vds for the copy pair
-xpcopy ZNC DP VDD VDD sg13_hv_pmos w=64u l=1u ng=8 ; same as xpdiode
+xpcopy ZNC DP ZNS VDD sg13_hv_pmos w=128u l=0.5u ng=8 ; same as xpdiode
 xpccasc ZN VCP ZNC ZNC sg13_hv_pmos w=64u l=0.4u ng=8 ; same as xpdcasc
-xndiode DNC DN VSS VSS sg13_hv_nmos w=40u l=2u ng=4 ; 80 um2 for 0.36 % sigma at gm/id near 4.5
+xndiode DNC DN DNS VSS sg13_hv_nmos w=80u l=1u ng=8 ; 80 um2 for 0.36 % sigma, wide for headroom over xpx
 xndcasc DN VCN DNC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; 200 ua, source near 0.5 v
-xncopy ZPC DN VSS VSS sg13_hv_nmos w=40u l=2u ng=4 ; same as xndiode
+xncopy ZPC DN ZPS VSS sg13_hv_nmos w=80u l=1u ng=8 ; same as xndiode
 xnccasc ZP VCN ZPC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; same as xndcasc
+
+* degeneration
+* the copies are degenerated like the gain mirror units, so one pair of cascode gates
+* splits the headroom of every stack alike
+xrpdiode VDD DPS VSS rppd w=4u l=8.5u b=0 ; 0.6 kohm, 0.12 v at 200 ua
+xrpcopy VDD ZNS VSS rppd w=4u l=8.5u b=0 ; same as xrpdiode
+xrndiode DNS VSS VSS rppd w=4u l=8u b=0 ; 0.55 kohm, 0.11 v at 200 ua
+xrncopy ZPS VSS VSS rppd w=4u l=8u b=0 ; same as xrndiode
 
 * wire loads
 xcw_a A VSS cparasitic c=3f
