@@ -6,8 +6,8 @@
 * each x device sits in a loop with a diode of its own type at the same vsb, so the x stage
 * runs at four times the loop current at every corner
 xpsource A VBP VDD VDD sg13_hv_pmos w=30u l=1u ng=5 ; five bias units, 50 ua
-xnloop A A Y VSS sg13_hv_nmos w=22u l=0.45u ng=2 ; a quarter of xnx
-xploop B B Y Y sg13_hv_pmos w=33u l=0.4u ng=3 ; a quarter of xpx, own well like xpx
+xnloop A A Y VSS sg13_hv_nmos w=21u l=0.45u ng=2 ; a quarter of xnx
+xploop B B Y Y sg13_hv_pmos w=31.5u l=0.4u ng=3 ; a quarter of xpx, own well like xpx
 xnsink B VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=5 ; five bias units, 50 ua
 
 * the loop diodes are weak at 50 ua, so both gates are held to y by a
@@ -16,8 +16,8 @@ xcbypassa A Y cap_cmim w=18u l=18u ; 0.5 pf, several times the x device cgs
 xcbypassb B Y cap_cmim w=18u l=18u ; 0.5 pf
 
 * x stage
-xnx DP A X VSS sg13_hv_nmos w=88u l=0.45u ng=8 ; 180 ua, wide so vdsat fits at 1.5 times the current hot
-xpx DN B X X sg13_hv_pmos w=132u l=0.4u ng=12 ; 180 ua, r_i near 235 ohm with xnx
+xnx DP A X VSS sg13_hv_nmos w=84u l=0.45u ng=8 ; 180 ua, wide so vdsat fits at 1.5 times the current hot
+xpx DN B X X sg13_hv_pmos w=126u l=0.4u ng=12 ; 180 ua, r_i near 240 ohm with xnx
 
 * 1:1 copies
 * each diode is cascoded like its copy, with its gate taken above the cascode,
