@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 
-.PHONY: all filter plot test pytest signoff
+.PHONY: all filter plot test pytest signoff rules
 
 all: filter
 
@@ -15,6 +15,10 @@ filter:
 plot:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
+
+# LU.b and the wide-metal spacings on the drawn core (make layout draws it)
+rules:
+	$(PYTHON) layout/rules.py build/layout/core.gds core
 
 test: pytest signoff
 
