@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 
-.PHONY: all filter plot test pytest signoff rules
+.PHONY: all filter plot test pytest signoff crossings layout rules
 
 all: filter
 
@@ -29,3 +29,7 @@ pytest:
 signoff:
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo; echo "signoff/pending, the open items:"; cat signoff/pending; exit $$status
+
+# every bench at every corner and crossing, recorded in doc/results/crossings.md
+crossings:
+	$(PYTHON) doc/results/crossings.py

@@ -14,8 +14,12 @@ vdd_unit vddu 0 pwl(0 0 1u {vdd})
 vsense_p dp mid 0
 xunit_p dp vbp vddu vddu sg13_hv_pmos w=6u l=1u
 
+* replica of the reference resistor, so the current is read with this corner's resistance
+vreplica nreplica 0 0.13
+xrreplica nreplica 0 0 rppd w=1u l=50.5u
+
 .control
-save v(xbias.nref) v(vbn) v(vbp) v(vcn) v(vcp) i(vdd) i(vsense_n) i(vsense_p)
+save v(xbias.nref) v(vbn) v(vbp) v(vcn) v(vcp) i(vdd) i(vsense_n) i(vsense_p) i(vreplica)
 tran 5n 25u
 
 * final values over the last microsecond
@@ -27,7 +31,9 @@ meas tran vcp_v avg v(vcp) from=24u to=25u
 meas tran idd_final avg i(vdd) from=24u to=25u
 meas tran iunit_n avg i(vsense_n) from=24u to=25u
 meas tran iunit_p avg i(vsense_p) from=24u to=25u
-let iref_ua = vref_final/13.04k*1e6
+meas tran ireplica avg i(vreplica) from=24u to=25u
+let rref_kohm = -0.13/ireplica/1e3
+let iref_ua = vref_final/rref_kohm*1e3
 let idd_ua = -idd_final*1e6
 let iunit_n_ua = iunit_n*1e6
 let iunit_p_ua = iunit_p*1e6
@@ -41,7 +47,7 @@ if iref_ua < 5 or iref_ua > 20
   let t_start_us = 24
 end
 
-print iref_ua vbn_v vbp_v vcn_v vcp_v idd_ua t_start_us iunit_n_ua iunit_p_ua
+print iref_ua rref_kohm vbn_v vbp_v vcn_v vcp_v idd_ua t_start_us iunit_n_ua iunit_p_ua
 .endc
 
 .end

@@ -18,16 +18,25 @@ vz z 0 dc {vdd/2} ac 0
 
 xcore y x z vbn vbp vcn vcp vdd 0 core
 
+* replica of the copy diode's degeneration resistor
+vreplica nreplica 0 0.12
+xrreplica nreplica 0 0 rppd w=4u l=8.5u b=0
+
 .control
 * idle currents from a transient, because a failed operating point would pass silently.
-* the x stage current is read from the device itself, so it needs the schematic view.
-save vdd#branch @n.xcore.xccii.xnx.nsg13_hv_nmos[ids]
+* the x stage current is read across the pmos copy diode's degeneration resistor, with a
+* replica of that resistor giving this corner's resistance, so it holds for the drawn core too.
+save vdd#branch v(vdd) v(xcore.xccii.dps) vreplica#branch
 tran 2n 1u
 meas tran supply_a avg vdd#branch from=0.5u to=1u
-meas tran xstage_a avg @n.xcore.xccii.xnx.nsg13_hv_nmos[ids] from=0.5u to=1u
+meas tran vdps avg v(xcore.xccii.dps) from=0.5u to=1u
+meas tran vsupply avg v(vdd) from=0.5u to=1u
+meas tran ireplica avg vreplica#branch from=0.5u to=1u
+let rdeg = -0.12/ireplica
 let idd = -1e6*supply_a
-let iq = 1e6*xstage_a
+let iq = 1e6*(vsupply - vdps)/rdeg
 echo "iq_ua = $&iq"
+set rdeg_ohm = "$&rdeg"
 echo "idd_ua = $&idd"
 
 * current gain and impedance at x
@@ -50,6 +59,9 @@ let tau_ns = -1e9*(phase_high-phase_low)/360/(22meg-16.58meg)
 let phase_deg = -phase_pole
 echo "alpha_i = $&alpha_at_1m"
 echo "ri_ohm = $&zx_at_1m"
+* r_i against an rppd resistor of this corner, which should stay constant
+let ri_ratio = zx_at_1m/$rdeg_ohm
+echo "ri_ratio = $&ri_ratio"
 echo "zx_max_ohm = $&zx_peak"
 echo "tau_ns = $&tau_ns"
 echo "phase_deg = $&phase_deg"

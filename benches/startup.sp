@@ -15,18 +15,24 @@ vcm2 vcms2 0 pwl(0 0 {tramp} {vdd/2})
 rcm2 vcms2 vcm2 50
 xload out out2 vcm2 vdd2 0 boxkey
 
+* replica of the reference resistor, so the current is read with this corner's resistance
+vreplica nreplica 0 0.13
+xrreplica nreplica 0 0 rppd w=1u l=50.5u
+
 * 25 us after each ramp
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 5n 26u 0 20n uic
-let iref = v(xdut.xbias.nref)/13.04k
+let rref = -0.13/i(vreplica)[length(time)-1]
+let iref = v(xdut.xbias.nref)/rref
 wrdata startup_1us.txt iref
 alterparam tramp=100u
 reset
 tran 20n 125u 0 50n uic
-let iref = v(xdut.xbias.nref)/13.04k
+let rref = -0.13/i(vreplica)[length(time)-1]
+let iref = v(xdut.xbias.nref)/rref
 wrdata startup_100us.txt iref
 .endc
 .end

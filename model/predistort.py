@@ -155,6 +155,28 @@ def correct_n(design, q_target, q_simulated, previous=None, model="closed_form")
     return corrected
 
 
+def correct_rn(design, f_target, q_target, f_simulated, q_simulated, model="closed_form", relative_step=1e-5):
+    """R and n moved together by the model's Jacobian at the drawn point.
+
+    f_p depends on n as well as on R, so correcting R for f_p alone and then
+    n for q_p pulls f_p off again. One Newton step on the simulated errors,
+    with the model's slopes, corrects both.
+    """
+    columns = []
+    for name in ("r", "n"):
+        points, poles = _pair(model, design, name, relative_step)
+        span = points[1] - points[0]
+        columns.append([(poles[1][0] - poles[0][0]) / span, (poles[1][1] - poles[0][1]) / span])
+    jacobian = np.array(columns).T
+    if abs(np.linalg.det(jacobian)) < 1e-30 * abs(jacobian).max() ** 2:
+        raise ValueError("the model's Jacobian in R and n is singular")
+    step = np.linalg.solve(jacobian, [f_target - f_simulated, q_target - q_simulated])
+    r, n = design.r + step[0], design.n + step[1]
+    if r <= 0.0 or n <= 0.0:
+        raise ValueError("the corrected R or n is not positive")
+    return r, n
+
+
 def run(case):
     design = equations.Design(
         r=1.0 / (2.0 * math.pi * case["fp_target"] * case["c"]), c=case["c"], m=case["m"], n=1.0,
@@ -170,7 +192,13 @@ def run(case):
     result = predistort(design, f_target, q_target, r_source, gain_db, g_buf, model)
 
     simulated = case.get("simulated")
-    if simulated:
+    joint = simulated and {"r", "n", "fp", "qp"} <= set(simulated) and not (
+        {"r_previous", "n_previous"} & set(simulated))
+    if joint:
+        drawn = _loaded(result.with_values(r=simulated["r"], n=simulated["n"]), r_source, gain_db, g_buf)
+        r, n = correct_rn(drawn, f_target, q_target, simulated["fp"], simulated["qp"], model)
+        result = _loaded(result.with_values(r=r, n=n), r_source, gain_db, g_buf)
+    elif simulated:
         r, n = result.r, result.n
         if "fp" in simulated:
             drawn = _loaded(result.with_values(r=simulated["r"], n=simulated.get("n", n)),

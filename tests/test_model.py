@@ -182,6 +182,33 @@ def test_n_correction():
 
 # command
 
+def test_joint_correction_lands_f_and_q_together():
+    # the circuit has 25 fF at N1 that the model leaves out
+    model = loaded_design(c_x=30e-15)
+    circuit = model.with_values(c_n1=25e-15)
+    f_sim, q_sim = network.pole(circuit)
+    r, n = predistort.correct_rn(model, 16.58e6, 4.0, f_sim, q_sim, model="network")
+    f_joint, q_joint = network.pole(circuit.with_values(r=r, n=n))
+
+    r_alone = predistort.correct_r(model, 16.58e6, f_sim, model="network")
+    n_alone = predistort.correct_n(model, 4.0, q_sim, model="network")
+    f_apart, q_apart = network.pole(circuit.with_values(r=r_alone, n=n_alone))
+
+    assert abs(f_joint / 16.58e6 - 1.0) < 0.3 * abs(f_apart / 16.58e6 - 1.0)
+    assert abs(q_joint / 4.0 - 1.0) < 0.01
+    assert n < model.n and r != model.r
+
+
+def test_joint_correction_undoes_a_known_step():
+    design = loaded_design(c_x=30e-15)
+    moved = design.with_values(r=design.r * 1.01, n=design.n * 0.98)
+    f_target, q_target = network.pole(design)
+    f_moved, q_moved = network.pole(moved)
+    r, n = predistort.correct_rn(moved, f_target, q_target, f_moved, q_moved, model="network")
+    assert r == pytest.approx(design.r, rel=1e-3)
+    assert n == pytest.approx(design.n, rel=1e-3)
+
+
 def test_command_paper_case():
     completed = subprocess.run([sys.executable, "-m", "model.predistort", str(CASES / "paper_phase.toml")],
                                cwd=ROOT, capture_output=True, text=True, timeout=60)
