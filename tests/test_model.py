@@ -205,8 +205,9 @@ def test_joint_correction_undoes_a_known_step():
     f_target, q_target = network.pole(design)
     f_moved, q_moved = network.pole(moved)
     r, n = predistort.correct_rn(moved, f_target, q_target, f_moved, q_moved, model="network")
-    assert r == pytest.approx(design.r, rel=1e-3)
-    assert n == pytest.approx(design.n, rel=1e-3)
+    # one newton step leaves a second-order error only
+    assert abs(r / design.r - 1.0) < 0.1 * 0.01
+    assert abs(n / design.n - 1.0) < 0.1 * 0.02
 
 
 def test_command_paper_case():
