@@ -22,13 +22,13 @@ xpx DN B X X sg13_hv_pmos w=126u l=0.4u ng=12 ; 180 ua, r_i near 240 ohm with xn
 * 1:1 copies
 * each diode is cascoded like its copy, with its gate taken above the cascode,
 * so diode and copy see the same vds and the x stage keeps its headroom
-xpdiode DPC DP DPS VDD sg13_hv_pmos w=128u l=0.5u ng=8 ; 64 um2 for 0.25 % sigma, short l for vsg headroom under xnx
+xpdiode DPC DP DPS VDD sg13_hv_pmos w=88u l=0.75u ng=8 ; 66 um2 for 0.25 % sigma, l splits vsg between xnx and xpdcasc
 xpdcasc DP VCP DPC DPC sg13_hv_pmos w=64u l=0.4u ng=8 ; own well lowers vsg, leaves vds for the copy pair
-xpcopy ZNC DP ZNS VDD sg13_hv_pmos w=128u l=0.5u ng=8 ; same as xpdiode
+xpcopy ZNC DP ZNS VDD sg13_hv_pmos w=88u l=0.75u ng=8 ; same as xpdiode
 xpccasc ZN VCP ZNC ZNC sg13_hv_pmos w=64u l=0.4u ng=8 ; same as xpdcasc
-xndiode DNC DN DNS VSS sg13_hv_nmos w=80u l=1u ng=8 ; 80 um2 for 0.36 % sigma, wide for headroom over xpx
+xndiode DNC DN DNS VSS sg13_hv_nmos w=56u l=1.4u ng=8 ; 78 um2 for 0.36 % sigma, l splits vgs between xpx and xndcasc
 xndcasc DN VCN DNC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; 200 ua, source near 0.5 v
-xncopy ZPC DN ZPS VSS sg13_hv_nmos w=80u l=1u ng=8 ; same as xndiode
+xncopy ZPC DN ZPS VSS sg13_hv_nmos w=56u l=1.4u ng=8 ; same as xndiode
 xnccasc ZP VCN ZPC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; same as xndcasc
 
 * degeneration

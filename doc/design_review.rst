@@ -77,3 +77,68 @@ The architecture was read against the specification and the paper by independent
      - High
      - fp_err_pct is defined as 100 abs(f_model - f_sim)/f_sim, with tests at 5 % low and 5 % high that must both print 5.
      - Not built yet. The rule stands with the model bench in signoff/pending.
+
+Review of the first landed design
+---------------------------------
+
+The first landed schematic was read device by device and simulated at the four locked corners and at the crossings of the plan, and the model, the measurements and their tests were read. Each case below was reproduced with the project's own testbenches before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At ss devices with bcs passives, 125 °C and 3.0 V, q_p was 3.18 (ac testbench, schematic), with the X stage at 315 µA and several conveyor and mirror devices out of saturation.
+     - High
+     - The X stage runs in a translinear loop of same-type devices, the 1:1 copies are degenerated like the gain-mirror units, and the cascode gates are set so that every stack keeps its margin hot with low resistors (see finding 15).
+     - Corner slow_hot_low_r of signoff/boxkey.toml with every row, the margin testbench at every corner and crossing (doc/results/crossings.md).
+   * - 15
+     - The X-stage current was set by matching a PMOS shifter against the NMOS X device and the reverse, with body effect on one side only. It ran from 106 µA (slow_cold) to 315 µA (slow_hot_low_r), and R_i moved +38 % at slow_cold where rppd moved +9 %.
+     - High
+     - Each X device now mirrors a diode of its own type at the same source-bulk voltage, fed by five bias units, so the X stage carries about 18 bias units at every corner.
+     - The core testbench prints iq_ua, ri_ohm and ri_ratio (R_i over an rppd resistor of the same corner) at every corner and crossing.
+   * - 16
+     - At slow_hot the PMOS output cascode under Z left saturation at the positive peak of the tone, and HD3 was -48.7 dBc. The design note blamed the NMOS units.
+     - Medium
+     - The PMOS cascode bias now comes from a unit diode in its own well, like the cascodes, over a resistor that tracks the degeneration, so the PMOS stacks share their headroom alike at every corner. The design note was corrected.
+     - Row hd3 (stretch) at every corner, the margin table of doc/results/crossings.md.
+   * - 17
+     - The buffer's level shift was -60 mV to +34 mV over the corners and about ±62 mV at sf and fs, and it adds up along a cascade.
+     - Medium
+     - See the buffer section of the design note.
+     - Row offset_systematic (±20 mV at every corner), the buffer table of doc/results/crossings.md.
+   * - 18
+     - f_p sat at 16.51 MHz at tt, off the centre of its window, with 0.69 % sigma under mismatch.
+     - Medium
+     - The network is predistorted from the extracted core and corrected once in R and n together.
+     - Row fp_typ on the extracted core. The 200-sample Monte Carlo record is not built yet and stays in signoff/pending.
+   * - 19
+     - The bias and start-up testbenches divided v(nref) by the tt resistance at every corner.
+     - Low
+     - Both testbenches read the corner's resistance from a replica of the reference resistor.
+     - Bias and start-up testbenches, row startup.
+   * - 20
+     - A group delay alone predicts q_p 8 % high where a single pole of the same delay matches the transistors.
+     - Medium
+     - Not fixed yet. The lag form belongs to the model bench, which is not built.
+     - Listed in signoff/pending under model_bench.
+   * - 21
+     - correct_r moved R for f_p alone, and the n correction then pulled f_p off again by about the 0.43 % that the design landed low.
+     - Medium
+     - correct_rn moves R and n together by one Newton step with the model's Jacobian.
+     - tests/test_model.py (joint correction cases), row fp_typ.
+   * - 22
+     - Several mutations of measure/ pass the tests (stopband edges, fit limits, sweep and sign checks, start-up bounds, overshoot choice, power on uneven steps, untested predistortion cases).
+     - Medium
+     - Not fixed yet.
+     - Listed in signoff/pending under measure_mutations.
+   * - 23
+     - The design note and failure notes stated several things that were not so, and several figures named no run.
+     - Low
+     - The design note and failure notes were rewritten, and every figure names its run and whether it comes from the schematic or the extracted layout.
+     - Reading.
