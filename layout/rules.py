@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Two of the IHP SG13G2 layout rules, measured on a drawn GDS with klayout.db.
-
-    python3 layout/rules.py GDS [TOPCELL]
-
-LU.b: every part of an N+ Activ area outside NWell lies within 20 um of a
-contacted substrate tie (ptap). M1.e, M1.f, M2.e .. M5.f, TM2.bR: the larger
-spacing beside a wide line over a long parallel run.
-
-The layout is flattened below TOPCELL (default: the single top cell). One line
-is printed per violation and a last line with the count per rule. Exit code 0:
-no violation; 1: violations; 2: the GDS is missing, unreadable or not a GDS,
-the cell does not exist, or the check could not run.
-"""
 import argparse
 import math
 import sys

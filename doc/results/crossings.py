@@ -1,10 +1,3 @@
-"""Writes doc/results/crossings.md from signoff sim runs at every corner and crossing.
-
-    python3 doc/results/crossings.py [--out build/crossings] [--jobs 4]
-
-The filter benches run with the drawn core where it has a layout. The margin
-bench probes devices by name, so it runs on the schematic.
-"""
 import argparse
 import re
 import subprocess
@@ -27,6 +20,7 @@ class RecordError(Exception):
     pass
 
 
+# the margin bench probes devices by name, so it runs on the schematic
 def simulate(benches, out, jobs, schematic=False):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CORNERS),
                "--samples", "0", "-j", str(jobs), "--out", str(out)]
@@ -149,7 +143,7 @@ def commit():
 
 
 def main(arguments=None):
-    options = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    options = argparse.ArgumentParser(description="every bench at every corner and crossing, into a record")
     options.add_argument("--out", default="build/crossings")
     options.add_argument("--jobs", type=int, default=4)
     options.add_argument("--record", default="doc/results/crossings.md")
