@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. All were met on the schematic in block testbenches at tt unless a corner is named.
+Each note gives what failed, its cause and the fix. The notes of the first design pass (those that name no testbench) were all met on the schematic, but which testbench and corner showed each was not recorded. Later notes name the testbench, the corner and the netlist where they were met.
 
 Conveyor
 --------
@@ -23,6 +23,21 @@ PMOS mirror units in triode
 
 C_o of 65 fF
    Wide output cascodes loaded Z. Both cascodes were narrowed at the same density, giving 47 fF with the ideal reference.
+
+q_p 3.18 at ss, bcs, 125 °C, 3.0 V
+   Met in the ac testbench on the schematic at slow_hot_low_r. The X-stage current was set by matching an NMOS against a PMOS gate-source voltage with body effect on one side only, so it ran from 106 µA to 315 µA over the corners, and at this crossing the PMOS cascodes and the NMOS X device left saturation. The X stage now mirrors same-type loop diodes and the cascode gates were reset (the next two notes), and q_p is 3.64 there.
+
+PMOS cascodes out of saturation hot
+   Met in the margin testbench on the schematic at slow_hot_low_r, with xpdcasc at -129 mV, xpci at -122 mV and xpco at -202 mV of vds - vdsat at the tone's peak while the units they cascode had 390 mV to 570 mV. VCP came from a unit diode with its body on VDD above an I·R drop that grows as 1/µ, so body effect pushed VCP down as the drop grew. The diode now sits in its own well like the cascodes, and its resistor was set for the split at tt and at this crossing.
+
+Copy diodes squeezed their own cascodes
+   Met in the margin testbench on the schematic at slow_hot_low_r, where the undegenerated copy diodes left 570 mV to xpdiode and -97 mV to xpdcasc while the degenerated gain-mirror units split the same cascode gate evenly. The copies are now degenerated like the units, so one gate voltage suits every stack.
+
+Copy cascodes out of saturation at ff, 125 °C, 3.0 V
+   Met in the margin testbench on the schematic at fast_hot_low_v, with xpdcasc at -20 mV and xndcasc at 15 mV. Widening the copy diodes for the X stage's headroom had lowered their gate-source voltage, which the diode and its cascode share, below what both need where thresholds are low. The diodes are now 88 µm by 0.75 µm (PMOS) and 56 µm by 1.4 µm (NMOS), which leaves both the X stage and the cascodes at least 51 mV at every corner and crossing.
+
+Input resistance 261 Ω after the loop change
+   Met in the core testbench on the schematic at tt. The X devices carry less than four times the loop current because the loop diodes run at vds = vgs while the X devices see about 0.5 V, and short channels make the difference count. The X devices were widened at the same ratio to the loop diodes, giving 237 Ω.
 
 Bias
 ----
