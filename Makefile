@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff rules
+.PHONY: all filter plot test pytest signoff layout rules
 
 all: filter
 
@@ -15,6 +16,10 @@ filter:
 plot:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
+
+# build/layout/core.gds, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds
 
 # LU.b and the wide-metal spacings on the drawn core (make layout draws it)
 rules:

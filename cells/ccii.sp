@@ -39,15 +39,4 @@ xrpcopy VDD ZNS VSS rppd w=4u l=8.5u b=0 ; same as xrpdiode
 xrndiode DNS VSS VSS rppd w=4u l=8u b=0 ; 0.55 kohm, 0.11 v at 200 ua
 xrncopy ZPS VSS VSS rppd w=4u l=8u b=0 ; same as xrndiode
 
-* wire loads
-xcw_a A VSS cparasitic c=3f
-xcw_b B VSS cparasitic c=3f
-xcw_x X VSS cparasitic c=10f
-xcw_dp DP VSS cparasitic c=5f
-xcw_dn DN VSS cparasitic c=5f
-xcw_dpc DPC VSS cparasitic c=2f
-xcw_dnc DNC VSS cparasitic c=2f
-xcw_znc ZNC VSS cparasitic c=2f
-xcw_zpc ZPC VSS cparasitic c=2f
-
 .ends ccii

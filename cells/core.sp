@@ -3,5 +3,4 @@
 .subckt core Y X Z VBN VBP VCN VCP VDD VSS
 xccii Y X ZN ZP VBN VBP VCN VCP VDD VSS ccii
 xmirror ZN ZP Z VCN VCP VDD VSS gain_mirror
-xcw_z Z VSS cparasitic c=5f
 .ends core

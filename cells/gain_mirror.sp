@@ -68,12 +68,4 @@ xrpo7 VDD POS7 VSS rppd w=2u l=44u b=0 ; unit
 xrpo8 VDD POS8 VSS rppd w=2u l=44u b=0 ; unit
 xpco Z VCP POC POC sg13_hv_pmos w=96u l=0.4u ng=8 ; same density as xpci
 
-* wire loads
-xcw_zn ZN VSS cparasitic c=10f
-xcw_zp ZP VSS cparasitic c=10f
-xcw_nic NIC VSS cparasitic c=3f
-xcw_noc NOC VSS cparasitic c=5f
-xcw_pic PIC VSS cparasitic c=3f
-xcw_poc POC VSS cparasitic c=5f
-
 .ends gain_mirror
