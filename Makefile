@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff layout rules
+.PHONY: all filter plot test pytest signoff layout layout_plot rules
 
 all: filter
 
@@ -21,6 +21,10 @@ plot:
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds
 
+# doc/layout_core.png, the floorplan with every matched row lettered
+layout_plot:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png
+
 # LU.b and the wide-metal spacings on the drawn core (make layout draws it)
 rules:
 	$(PYTHON) layout/rules.py build/layout/core.gds core
@@ -31,6 +35,6 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the open list is printed even when sign-off fails
-signoff:
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+signoff: layout
+	@status=0; for config in $(CONFIG) signoff/core.toml; do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo; echo "signoff/pending, the open items:"; cat signoff/pending; exit $$status

@@ -68,6 +68,60 @@ The paper's example is a 0.6 µm CMOS design simulated with BSIM3v2 models and i
 * A class-AB source follower buffers N1, because the output drives the next biquad's R_in.
 * The bias is constant-gm on rppd, so that R_i and the conveyor's delay scale with the network's resistors over corners.
 
+Layout
+------
+
+The core is drawn by layout/core.py with klayout.db from the kit's SG13_dev PCells, and ``make layout`` writes build/layout/core.gds. The script reads every device size from cells/ccii.sp and cells/gain_mirror.sp, so a resized device needs no edit to the layout. The conveyor forms the left column and the gain mirror the right one. Between them runs a channel of Metal3 trunks, one for each net that leaves a row, and each row reaches the trunks on Metal2 tracks laid over its devices. The ports are labelled on their trunks.
+
+.. image:: layout_core.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Rows, bottom to top
+   * - Conveyor
+     - PMOS 1:1 copies, PMOS cascodes (own wells) with the PMOS degeneration, PMOS X stage (xpsource, xploop and xpx in three wells), bypass MIMs, NMOS X stage, NMOS cascodes with the NMOS degeneration, NMOS 1:1 copies
+   * - Gain mirror
+     - NMOS degeneration resistors, NMOS units, NMOS cascodes, PMOS cascodes (own wells), PMOS units, PMOS degeneration resistors
+
+The matched rows are drawn from the arrangement strings at the top of the script, which the picture letters row by row (D marks a dummy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - Gain-mirror units and their resistors, both halves (A input, B output)
+     - D B A B A B B A B B A B A B D
+   * - 1:1 copies, PMOS and NMOS, one finger a letter (A diode, B copy)
+     - D A B B A A B B A A B B A A B B A D
+
+Both mirror halves are common-centroid about the middle unit, with every unit in the same orientation. Each unit sits directly on its own resistor, so the resistor row repeats the unit row. A dummy has drain, gate and source on one net (VSS, VDD, or the well net inside a PMOS cascode well), which LVS drops, and a dummy resistor has both ends on the supply. One ThickGateOx box covers the whole block. Wells on different nets are 2.6 µm apart, because the buried layer under each ntap strip must keep 2.2 µm to a foreign well (NBL.d). Every row has its own tap strip, which keeps every N+ and P+ area within 20 µm of its tie. The Metal2 tracks are 0.38 µm wide, so the wide-line spacing of M2.e never applies.
+
+The block covers 16,990 µm² and carries 991 fF of extracted wiring capacitance (core.area_um2 and core.wiring_fF of ``signoff run signoff/core.toml``). Extraction leaves the DC figures alone and removes part of the delay, as the core testbench at tt shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - ri_ohm
+     - 236.9 Ω
+     - 236.9 Ω
+   * - alpha_i
+     - -1.6059
+     - -1.6059
+   * - tau_ns
+     - 1.316 ns
+     - 1.166 ns
+   * - co_ff
+     - 43.1 fF
+     - 37.3 fF
+
+The schematic's transistors are simulated with the kit's pre_layout estimate of overlap and fringe capacitance, which the extracted ones leave to the extraction. With the extracted core the ac testbench at tt (no mismatch) gives f_p 17.08 MHz and q_p 4.24, against 16.67 MHz and 4.15 with the schematic, so the network must be predistorted again from the extracted delay.
+
 Open points
 -----------
 

@@ -49,6 +49,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("core")
 wires = {}  # (layer, net) -> Region, to catch a short before LVS does
 tracks = []  # (net, y, pin x list), drawn once the trunks are placed
+legend = []  # (letter, x, y) of every matched device, for the picture
 
 
 # shapes
@@ -90,6 +91,8 @@ def track(net, y, pins, contact=True):
 class Placed:
     def __init__(self, kind, params, x, y, rotate=False, centre=False):
         self.cell = layout.create_cell(kind, "SG13_dev", params)
+        if self.cell is None:
+            raise RuntimeError("SG13_dev PCells not found: KLAYOUT_PATH must name the kit's klayout folder")
         if centre:
             x -= self.cell.dbbox_per_layer(layout.layer(*LAYER["activ"])).width() / 2
         self.trans = db.DCplxTrans(1, 90 if rotate else 0, False, x, y)
@@ -202,6 +205,7 @@ def copy_row(kind, x0, y):
     for letter in COPY.split():
         row.append((letter, Mos(copy if letter == "B" else diode, x, y0, fingers=1)))
         x = row[-1][1].right + SPACE
+        legend.append((letter, (row[-1][1].x + x - SPACE) / 2, y0 + 2))
     devices = [device for _, device in row]
     if pmos:
         rail = own_well(supply, devices, y)
@@ -350,6 +354,7 @@ def mirror_half(kind, x0, y):
         near, far = (upper, lower) if nmos else (lower, upper)
         device = Mos(unit, x, y0, centre=True)
         devices.append(device)
+        legend.extend([(letter, x, y0 + height / 2), (res_letter, x, body + length / 2)])
         net = supply if letter == "D" else f"{kind}{k}"
         edge = device.y - 0.3 if nmos else device.top + 0.3
         box("m1", device.strips[0] - 0.08, min(edge, near.center().y),
@@ -447,9 +452,9 @@ for net, ys in spans.items():
     half = 0.3 if net in ("VDD", "VSS") else 0.2
     box("m3", trunk[net] - half, min(ys) - 0.2, trunk[net] + half, max(ys) + 0.2, net)
 for net in PORTS:
-    y = min(spans[net])
+    y = spans[net][0]
     square("m3pin", trunk[net], y, 0.4)
-    top.shapes(layout.layer(*LAYER["m3text"])).insert(db.DText(net, db.DTrans(trunk[net], y)))
+    top.shapes(layout.layer(*LAYER["m3text"])).insert(db.DText(net, trunk[net], y))
 
 # one thick-oxide box over the whole block (TGO.e between rows)
 outline = top.dbbox().enlarged(1.0)
@@ -459,8 +464,35 @@ shorts = [(layer, net, other) for (layer, net), region in wires.items()
           for (other_layer, other), other_region in wires.items()
           if layer == other_layer and net < other and not region.interacting(other_region).is_empty()]
 if shorts:
-    raise SystemExit(f"shorts: {shorts}")
+    raise RuntimeError(f"shorts: {shorts}")
 
 path = globals().get("gds", "build/layout/core.gds")
 os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
 layout.write(path)
+
+
+# picture of the floorplan with the matched rows lettered, on a layer the GDS never gets
+
+def picture(path):
+    from klayout import lay
+    for letter, x, y in legend:
+        text = db.DText(letter, x, y)
+        text.size, text.halign, text.valign = 1.4, db.DText.HAlignCenter, db.DText.VAlignCenter
+        top.shapes(layout.layer(255, 0)).insert(text)
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    for source, colour in (("31/0", 0xdde8f4), ("1/0", 0x9ccc9c), ("128/0", 0xc8a0e0), ("5/0", 0xe07070),
+                           ("36/0", 0xe8d090), ("30/0", 0x8c8c8c), ("255/0", 0x000000), ("30/25", 0x0000c0)):
+        node = lay.LayerPropertiesNode()
+        node.source, node.fill_color, node.frame_color, node.dither_pattern = source, colour, colour, 0
+        view.insert_layer(view.end_layers(), node)
+    for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-font", "3"),
+                       ("apply-text-trans", "true"), ("default-text-size", "2.5"), ("text-color", "#000000")):
+        view.set_config(key, value)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 900, 1060)
+
+
+if globals().get("png"):
+    picture(png)

@@ -59,6 +59,8 @@ The other tools are ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit un
 
 `make` runs the filter at the typical corner and prints its figures.
 
-`make test` runs the Python tests, then `signoff run signoff/boxkey.toml` over every corner and fault, then prints signoff/pending. CI (.ci/run) installs the Python packages and runs this command.
+`make layout` draws the core into build/layout/core.gds with layout/core.py, and `make layout_plot` also redraws doc/layout_core.png. `make rules` measures LU.b and the wide-metal spacings on that GDS.
+
+`make test` runs the Python tests, draws the core, then runs `signoff run` on signoff/boxkey.toml and signoff/core.toml over every corner and fault, then prints signoff/pending. CI (.ci/run) installs the Python packages and runs this command.
 
 The design, the predistortion record and its departures from the paper are in doc/design_note.rst, the faults found in the plan in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
