@@ -160,9 +160,9 @@ def gate(net, devices, side="top"):
     return y
 
 
-def gate_track(net, devices, y, side="top"):
+def gate_track(net, devices, y):
     for device in devices:
-        bar = gate(net, [device], side)
+        bar = gate(net, [device])
         track(net, y, [(middle(finger), bar) for finger in device.fingers])
 
 
