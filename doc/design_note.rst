@@ -99,7 +99,7 @@ The matched rows are drawn from the arrangement strings at the top of the script
 
 Both mirror halves are common-centroid about the middle unit, with every unit in the same orientation. Each unit sits directly on its own resistor, so the resistor row repeats the unit row. A dummy has drain, gate and source on one net (VSS, VDD, or the well net inside a PMOS cascode well), which LVS drops, and a dummy resistor has both ends on the supply. One ThickGateOx box covers the whole block. Wells on different nets are 2.6 µm apart, because the buried layer under each ntap strip must keep 2.2 µm to a foreign well (NBL.d). Every row has its own tap strip, which keeps every N+ and P+ area within 20 µm of its tie. The Metal2 tracks are 0.38 µm wide, so the wide-line spacing of M2.e never applies.
 
-The block covers 16,990 µm² and carries 991 fF of extracted wiring capacitance (core.area_um2 and core.wiring_fF of ``signoff run signoff/core.toml``). Extraction leaves the DC figures alone and removes part of the delay, as the core testbench at tt shows.
+The block covers 16,990 µm² and carries 986 fF of extracted wiring capacitance (core.area_um2 and core.wiring_fF of ``signoff run signoff/core.toml``). Extraction leaves the DC figures alone and removes part of the delay, as the core testbench at tt shows.
 
 .. list-table::
    :header-rows: 1
