@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff crossings layout rules
+.PHONY: all filter plot test pytest signoff crossings layout layout_plot rules
 
 all: filter
 
@@ -16,18 +17,26 @@ plot:
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
 
+# build/layout/core.gds, from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds
+
+# doc/layout_core.png, the floorplan with every matched row lettered
+layout_plot:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png
+
 # LU.b and the wide-metal spacings on the drawn core (make layout draws it)
-rules:
+rules: layout
 	$(PYTHON) layout/rules.py build/layout/core.gds core
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the open list is printed even when sign-off fails
-signoff:
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+signoff: layout
+	@status=0; for config in signoff/core.toml $(CONFIG); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo; echo "signoff/pending, the open items:"; cat signoff/pending; exit $$status
 
 # every bench at every corner and crossing, recorded in doc/results/crossings.md
