@@ -19,8 +19,8 @@ vz z 0 dc {vdd/2} ac 0
 xcore y x z vbn vbp vcn vcp vdd 0 core
 
 * replica of the copy diode's degeneration resistor
-vreplica nreplica 0 0.12
-xrreplica nreplica 0 0 rppd w=4u l=8.5u b=0
+vreplica nreplica 0 0.06
+xrreplica nreplica 0 0 rppd w=4u l=4.3u b=0
 
 .control
 * idle currents from a transient, because a failed operating point would pass silently.
@@ -32,7 +32,7 @@ meas tran supply_a avg vdd#branch from=0.5u to=1u
 meas tran vdps avg v(xcore.xccii.dps) from=0.5u to=1u
 meas tran vsupply avg v(vdd) from=0.5u to=1u
 meas tran ireplica avg vreplica#branch from=0.5u to=1u
-let rdeg = -0.12/ireplica
+let rdeg = -0.06/ireplica
 let idd = -1e6*supply_a
 let iq = 1e6*(vsupply - vdps)/rdeg
 echo "iq_ua = $&iq"

@@ -22,21 +22,21 @@ xpx DN B X X sg13_hv_pmos w=126u l=0.4u ng=12 ; 180 ua, r_i near 240 ohm with xn
 * 1:1 copies
 * each diode is cascoded like its copy, with its gate taken above the cascode,
 * so diode and copy see the same vds and the x stage keeps its headroom
-xpdiode DPC DP DPS VDD sg13_hv_pmos w=88u l=0.75u ng=8 ; 66 um2 for 0.25 % sigma, l splits vsg between xnx and xpdcasc
+xpdiode DPC DP DPS VDD sg13_hv_pmos w=80u l=0.8u ng=8 ; 64 um2 for 0.25 % sigma, l splits vsg between xnx and xpdcasc
 xpdcasc DP VCP DPC DPC sg13_hv_pmos w=64u l=0.4u ng=8 ; own well lowers vsg, leaves vds for the copy pair
-xpcopy ZNC DP ZNS VDD sg13_hv_pmos w=88u l=0.75u ng=8 ; same as xpdiode
+xpcopy ZNC DP ZNS VDD sg13_hv_pmos w=80u l=0.8u ng=8 ; same as xpdiode
 xpccasc ZN VCP ZNC ZNC sg13_hv_pmos w=64u l=0.4u ng=8 ; same as xpdcasc
-xndiode DNC DN DNS VSS sg13_hv_nmos w=56u l=1.4u ng=8 ; 78 um2 for 0.36 % sigma, l splits vgs between xpx and xndcasc
+xndiode DNC DN DNS VSS sg13_hv_nmos w=48u l=1.6u ng=8 ; 77 um2 for 0.36 % sigma, l splits vgs between xpx and xndcasc
 xndcasc DN VCN DNC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; 200 ua, source near 0.5 v
-xncopy ZPC DN ZPS VSS sg13_hv_nmos w=56u l=1.4u ng=8 ; same as xndiode
+xncopy ZPC DN ZPS VSS sg13_hv_nmos w=48u l=1.6u ng=8 ; same as xndiode
 xnccasc ZP VCN ZPC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; same as xndcasc
 
 * degeneration
 * the copies are degenerated like the gain mirror units, so one pair of cascode gates
 * splits the headroom of every stack alike
-xrpdiode VDD DPS VSS rppd w=4u l=8.5u b=0 ; 0.6 kohm, 0.12 v at 200 ua
-xrpcopy VDD ZNS VSS rppd w=4u l=8.5u b=0 ; same as xrpdiode
-xrndiode DNS VSS VSS rppd w=4u l=8u b=0 ; 0.55 kohm, 0.11 v at 200 ua
-xrncopy ZPS VSS VSS rppd w=4u l=8u b=0 ; same as xrndiode
+xrpdiode VDD DPS VSS rppd w=4u l=4.3u b=0 ; 0.3 kohm, 0.06 v at 200 ua
+xrpcopy VDD ZNS VSS rppd w=4u l=4.3u b=0 ; same as xrpdiode
+xrndiode DNS VSS VSS rppd w=4u l=4u b=0 ; 0.28 kohm, 0.055 v at 200 ua
+xrncopy ZPS VSS VSS rppd w=4u l=4u b=0 ; same as xrndiode
 
 .ends ccii

@@ -442,11 +442,24 @@ y = mirror_cascodes_p(x0, y + 1.0)
 mirror_half("pmos", x0, y + WELL_GAP)
 
 # tracks, trunks and port labels
-spans = {}
+# a track that would cross another net's Metal2 track in the channel moves up to Metal4
+spans, taken = {}, {"m2": [], "m4": []}
 for net, y, xs in tracks:
-    xs = xs + [trunk[net]]
-    box("m2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2, net)
-    via(net, trunk[net], y, "m2", "m3")
+    pins, xs = xs, xs + [trunk[net]]
+    shape = db.DBox(min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+    clear = shape.enlarged(0.25, 0.25)
+    layer = next((layer for layer in ("m2", "m4")
+                  if not any(other != net and clear.overlaps(used) for other, used in taken[layer])), None)
+    if layer is None:
+        raise RuntimeError(f"no free metal for the {net} track at y = {y:g}")
+    taken[layer].append((net, shape))
+    box(layer, shape.left, shape.bottom, shape.right, shape.top, net)
+    if layer == "m2":
+        via(net, trunk[net], y, "m2", "m3")
+    else:
+        via(net, trunk[net], y, "m3", "m4")
+        for x in pins:
+            via(net, x, y, "m2", "m4")
     spans.setdefault(net, []).append(y)
 for net, ys in spans.items():
     half = 0.3 if net in ("VDD", "VSS") else 0.2
