@@ -10,7 +10,7 @@ xmn2 VBP VBN nref VSS sg13_hv_nmos w=2u l=1u m=4 ; four units, the beta ratio of
 xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.130 V
 
 * cascode gates
-* a unit diode over 0.45 V of rppd puts a unit-density cascode source at 0.45 V from its rail
+* a unit diode over 0.39 v of rppd at tt, which grows hot like the mirrors' degeneration drops
 xmp3 VCN VBP VDD VDD sg13_hv_pmos w=6u l=1u ; 10 uA
 xmn3 VCN VCN ncn VSS sg13_hv_nmos w=2u l=1u ; unit density, body on VSS like the cascodes
 xrcn ncn VSS VSS rppd w=1u l=150u ; 38.6 kohm
