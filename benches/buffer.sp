@@ -24,6 +24,20 @@ cnext out 0 5f
 
 .control
 save v(in) v(out) v(source) i(vdd)
+* vds - vdsat of every device, from psp's vsat
+save @n.xbuf.xmnin.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmnup.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmncas.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmnsink.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmnref.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmncref.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmnshift.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmnsinkp.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmnout.nsg13_hv_nmos[vsat]
+save @n.xbuf.xmpref.nsg13_hv_pmos[vsat]
+save @n.xbuf.xmptop.nsg13_hv_pmos[vsat]
+save @n.xbuf.xmpshift.nsg13_hv_pmos[vsat]
+save @n.xbuf.xmpout.nsg13_hv_pmos[vsat]
 
 * tone, four whole periods after 1 us of settling
 tran 0.2n 3u 0 0.2n
@@ -53,6 +67,24 @@ let gain_db = 20*log10(fund_out/fund_in)
 let hd3_dbc = 20*log10(third_out/fund_out)
 print gain_db hd3_dbc
 
+* smallest saturation margin over the tone
+meas tran margin_nin min @n.xbuf.xmnin.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_nup min @n.xbuf.xmnup.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_ncas min @n.xbuf.xmncas.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_nsink min @n.xbuf.xmnsink.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_nref min @n.xbuf.xmnref.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_ncref min @n.xbuf.xmncref.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_nshift min @n.xbuf.xmnshift.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_nsinkp min @n.xbuf.xmnsinkp.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_nout min @n.xbuf.xmnout.nsg13_hv_nmos[vsat] from=1u to=3u
+meas tran margin_pref min @n.xbuf.xmpref.nsg13_hv_pmos[vsat] from=1u to=3u
+meas tran margin_ptop min @n.xbuf.xmptop.nsg13_hv_pmos[vsat] from=1u to=3u
+meas tran margin_pshift min @n.xbuf.xmpshift.nsg13_hv_pmos[vsat] from=1u to=3u
+meas tran margin_pout min @n.xbuf.xmpout.nsg13_hv_pmos[vsat] from=1u to=3u
+compose margins values $&margin_nin $&margin_nup $&margin_ncas $&margin_nsink $&margin_nref $&margin_ncref $&margin_nshift $&margin_nsinkp $&margin_nout $&margin_pref $&margin_ptop $&margin_pshift $&margin_pout
+let margin_mv = vecmin(margins)*1e3
+print margin_mv
+
 * idle offset and supply current
 alterparam amplitude=0
 reset
@@ -73,9 +105,11 @@ let gain_ac = vdb(out)-vdb(in)
 meas ac gain_1meg find gain_ac at=1meg
 let gain_drop = gain_ac - gain_1meg
 meas ac f3db when gain_drop=-3
+meas ac gain_max max gain_ac
 let cin_ff = cin_pole*1e15
 let bw_mhz = f3db/1e6
-print cin_ff bw_mhz
+let peak_db = gain_max - gain_1meg
+print cin_ff bw_mhz peak_db
 .endc
 
 .end
