@@ -10,7 +10,85 @@ The gain mirror (cells/gain_mirror.sp) takes ZN and ZP into NMOS and PMOS input 
 
 The bias (cells/bias.sp) is a beta multiplier with a 1:4 NMOS pair on a 13.0 kΩ rppd resistor, designed for 10 µA. A unit NMOS (w = 2 µm, l = 1 µm) on VBN and a unit PMOS (w = 6 µm, l = 1 µm) on VBP carry 10 µA each at tt, and every current source is built from these units. The cascode gates VCN and VCP come from unit diodes on rppd, which place a cascode's source 0.45 V from its rail. The start-up device pulls VBP down only while VBN is low, and a sense device two units wide holds its gate near VSS whenever the loop runs. Capacitors from VBP to VDD and from VBN to VSS keep a fast supply ramp from starting the loop by itself, so the loop does rely on the start-up device.
 
-The buffer (cells/buffer.sp) is a diamond source follower with 30 µA input followers and an output pair near 180 µA. Its NMOS followers sit in isolated p-wells with their bodies on their sources, because with the bodies on VSS body effect cost 1.8 dB of gain and left 0.15 V of headroom at 3.0 V. Its input capacitance is about 8 fF at tt (buffer testbench, schematic), small against the 20 fF that lowers q_p by 5 %.
+The buffer (cells/buffer.sp) is a class-AB source follower in which every level shift is undone by a device of the same type at the same current density and body bias. An NMOS follower (xmnin) drops IN by one gate-source voltage onto shift, and an NMOS diode (xmnup) at the same density in the same isolated p-well lifts it back, so the low-impedance node copy sits on IN. From copy, an NMOS diode (xmnshift) sets the gate of the NMOS output device and a PMOS diode (xmpshift) that of the PMOS output device. Each diode has its body on copy and each output device has its body on OUT, and each output device is made of the fingers of its diode, so OUT minus copy is a difference of two gate-source voltages of one type at one density. The translinear loop through both diodes sets the output pair at ten units. A cascode (xmncas) holds the drain of xmnin one gate-source voltage above shift, as the diode's drain is, so drain-induced barrier lowering cancels in the copy. The output devices cannot be given the diodes' drain voltage, so L is 1 µm on the NMOS side and 0.4 µm on the PMOS side, where their opposite drain-voltage errors cancel. With L of 0.5 µm on the NMOS side, OUT sat 5 mV to 9 mV above copy over the corners and crossings (plain ngspice runs at the buffer's idle point, schematic).
+
+Every current in the buffer is a count of one NMOS unit on VBN, drawn at the bias unit's aspect (w = 4 µm, l = 2 µm) and four times its area for matching. The PMOS sources into gate_n copy a two-unit reference through a PMOS mirror, so the ratios do not depend on how the bias divides its current between VBN and VBP, which differ by a few percent over the corners. VBP is left unconnected. The reference unit's drain is cascoded by a device whose gate is on IN, so it swings with the drains of the sinks and its channel-length modulation follows theirs. The deep n-well under copy is tied to gate_n rather than VDD, so its capacitance is bootstrapped. The input capacitance is about 6 fF (buffer testbench, schematic).
+
+.. list-table:: Buffer testbench, schematic, with signoff sim on signoff/boxkey.toml (first five) and signoff/crossings.toml (last four)
+   :header-rows: 1
+
+   * - Corner
+     - vos_mv
+     - gain_db
+     - hd3_dbc
+     - cin_ff
+     - idd_ua
+     - margin_mv
+   * - tt
+     - 1.3
+     - -0.438
+     - -86.5
+     - 6.1
+     - 187
+     - 387
+   * - slow_hot
+     - -0.1
+     - -0.485
+     - -76.4
+     - 6.4
+     - 224
+     - 158
+   * - slow_cold
+     - 0.6
+     - -0.518
+     - -80.6
+     - 6.5
+     - 117
+     - 217
+   * - fast_cold
+     - 2.3
+     - -0.405
+     - -91.5
+     - 5.8
+     - 170
+     - 554
+   * - slow_hot_low_r
+     - -0.7
+     - -0.437
+     - -70.3
+     - 5.9
+     - 305
+     - 74
+   * - fast_hot_low_v
+     - 0.7
+     - -0.437
+     - -80.4
+     - 6.2
+     - 255
+     - 271
+   * - sf
+     - 0.7
+     - -0.433
+     - -87.8
+     - 6.0
+     - 189
+     - 378
+   * - fs
+     - 2.0
+     - -0.442
+     - -85.2
+     - 6.1
+     - 185
+     - 357
+   * - fast_cold_high_r
+     - 2.3
+     - -0.460
+     - -92.0
+     - 6.4
+     - 129
+     - 545
+
+The tone is 0.5 Vpp at 2 MHz, and margin_mv is the smallest vds minus vdsat of any device over the tone, read from PSP's vsat. The diamond follower that came before shifted the level by -60 mV at slow_hot and by about 62 mV at sf and fs (buffer testbench, schematic, in plain ngspice runs at sf and fs), because its shift was the difference of a PMOS and an NMOS gate-source voltage.
 
 The network (cells/rc_net.sp) uses rppd resistors 2 µm wide and MIM capacitors. The bottom plate of each capacitor faces the low-impedance side (X and VCM), and estimated wire and plate loads are added as the kit's cparasitic elements until the cells are drawn.
 
@@ -76,5 +154,7 @@ These were seen in block testbenches on the schematic and are left for the corne
 * The NMOS gain-mirror units keep only 67 mV above saturation at tt and enter triode at slow_hot (core testbench with an ideal reference). HD3 at slow_hot is -48.7 dBc against the -50 dBc stretch row (tran testbench in the sign-off run, schematic), which fits this.
 * alpha_I drifted 0.85 % between tt and slow_hot in the core testbench with an ideal reference, against a 0.4 % budget. With the real bias the filter's q_p stays between 3.83 and 3.97 over the four corners (ac testbench in the sign-off run, schematic).
 * The mirror poles are estimated at 185 MHz to 210 MHz from phase slopes, below the 300 MHz of the plan, although the total delay (1.32 ns at tt) is within its 1.7 ns budget.
-* The buffer's offset reaches -60 mV at slow_hot in the buffer testbench, and about 60 mV at sf and fs in plain ngspice runs of the same testbench, because the PMOS and NMOS gate voltages do not track. The next biquad's R_in then carries a few microamperes of DC.
+* With the buffer's shift removed, the filter's output follows N1. It sits +56 mV from VCM at sf, -60 mV at fs, -35 mV at ss with bcs passives, 125 °C and 3.0 V, and +29 mV at ff with wcs passives, -40 °C and 3.6 V, and within 8 mV at the four corners (offset testbench circuit in plain ngspice runs, schematic). The diamond follower's opposite shift had hidden the part at sf and fs, which comes from the core.
+* The buffer lags 7.2° at 16.58 MHz against 1.4° for the diamond follower, and its input conductance there is -0.51 µS against -0.07 µS, because the path from IN to the output gates passes a follower and two diodes (plain ngspice ac runs of the buffer testbench circuit at tt, schematic). With it the filter's q_p at tt reads 4.07 at OUT and 4.04 at N1, against 3.97 and 3.96 with the diamond follower (ac testbench in plain ngspice runs, schematic). The corrected step of the predistortion was taken with the diamond follower.
+* The buffer's offset sigma is 3.4 mV over 30 mismatch samples at tt, against 2.8 mV for the diamond follower (plain ngspice runs of the buffer at its idle point, schematic). The two reference units and the sinks dominate it.
 * The bias' unit NMOS current moves from 9.6 µA to 10.4 µA between 3.0 V and 3.6 V at tt (plain ngspice runs of the bias testbench), because the loop is not cascoded.

@@ -77,3 +77,23 @@ The architecture was read against the specification and the paper by independent
      - High
      - fp_err_pct is defined as 100 abs(f_model - f_sim)/f_sim, with tests at 5 % low and 5 % high that must both print 5.
      - Not built yet. The rule stands with the model bench in signoff/pending.
+
+First landed design
+-------------------
+
+The schematic as first landed was read device by device and simulated at the corners and crossings. Each finding below has a fix at its cause and a run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The diamond buffer's level shift is the difference of a PMOS and an NMOS gate-source voltage. It reads -60 mV at slow_hot, +26 mV at slow_cold, +34 mV at fast_cold and about 62 mV at sf and fs, and it adds up along a fourth-order cascade.
+     - High
+     - Every shift in the buffer is undone by a device of the same type at the same density and body bias, and every current is a count of one NMOS unit. The buffer now shifts by -0.7 mV to +2.3 mV over the corners and crossings (buffer testbench, schematic).
+     - vos_mv and margin_mv of the buffer testbench at the corners of signoff/boxkey.toml and the crossings of signoff/crossings.toml. The project's own row on the filter's output offset is not written yet.

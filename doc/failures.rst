@@ -42,6 +42,33 @@ Gain -1.8 dB and offset -140 mV
 Offset moved 12 mV by finger count
    Splitting the output NMOS into eight fingers changed its effective width. The input PMOS was trimmed with the final finger count in place.
 
+Level shift of -60 mV to +62 mV over corners, slow_hot, sf and fs
+   The diamond follower's shift was a PMOS gate-source voltage less an NMOS one, which no sizing holds over process and temperature. The buffer became a same-type design, with an NMOS follower and diode pair making a copy of IN and each output device matched to a diode of its own type from that copy.
+
+Offset of +2 mV to +9 mV from the output devices' drain voltage, every corner and crossing
+   The NMOS output device at 0.5 µm runs at half the supply against a diode at one gate-source voltage, and drain-induced barrier lowering lowered its threshold. L went to 1 µm on the NMOS side and 0.4 µm on the PMOS side, where the two errors cancel.
+
+Offset of 8 mV at fast_cold from the unit currents
+   The PMOS source into gate_n was 9 µm wide against 6 µm units and the sink under gate_p 3 µm against 2 µm units, and narrow-width effects broke the ratios of one and a half. Every current is now a whole count of one NMOS unit, and the PMOS sources copy a reference of whole units through a local mirror.
+
+Peaking of 5 dB at 160 MHz
+   A PMOS mirror that returned the follower's current into copy formed a loop of unity gain with its pole near 130 MHz. The mirror was replaced by a reference that carries no signal back. The testbench's bw_mhz had missed the peak, so it now prints peak_db.
+
+No current at fast_hot_low_v
+   With the reference cascode's gate on copy, the buffer had a second stable state with every device off. The gate moved to IN, whose level the network sets.
+
+Offset of 33 mV from the reference unit
+   The reference unit ran at 2.3 V of drain voltage and the sinks below 1 V, so channel-length modulation set the ratio. A cascode with its gate on IN holds the unit's drain at the level of shift.
+
+Bandwidth of 120 MHz with wells of drawable size
+   The capacitance of the p-well under copy to its deep n-well on VDD was charged through the whole chain. The deep n-well moved to gate_n, which follows copy (207 MHz at tt).
+
+HD3 of -58 dBc at ss, bcs passives, 125 °C, 3.0 V
+   At a unit current of 15 µA the cascode of the follower left saturation at the tone's peak, and a sink and the PMOS source into gate_n kept 41 mV and 19 mV. The PMOS units went to half the bias unit's density and the NMOS devices from copy upward to half theirs. The reference cascode was later made denser than the follower, so that the reference unit sits a little below shift and its modulation makes up for that of the PMOS sources (-70 dBc).
+
+Offset sigma of 7.2 mV at tt
+   A single 2 µm by 1 µm reference unit set the five PMOS units, and its mismatch moved the copy. The reference grew to two units, every NMOS unit to four times the bias unit's area and the copy pair to twice its width (3.4 mV over 30 mismatch samples in plain ngspice runs).
+
 Testbenches and measurements
 ----------------------------
 
