@@ -108,10 +108,10 @@ The first landed schematic was read device by device and simulated at the four l
      - The PMOS cascode bias now comes from a unit diode in its own well, like the cascodes, over a resistor that tracks the degeneration, so the PMOS stacks share their headroom alike at every corner. The design note was corrected.
      - Row hd3 (stretch) at every corner, the margin table of doc/results/crossings.md.
    * - 17
-     - The buffer's level shift was -60 mV to +34 mV over the corners and about ±62 mV at sf and fs, and it adds up along a cascade.
-     - Medium
-     - See the buffer section of the design note.
-     - Row offset_systematic (±20 mV at every corner), the buffer table of doc/results/crossings.md.
+     - The diamond buffer's level shift is the difference of a PMOS and an NMOS gate-source voltage. It reads -60 mV at slow_hot, +26 mV at slow_cold, +34 mV at fast_cold and about 62 mV at sf and fs, and it adds up along a fourth-order cascade.
+     - High
+     - Every shift in the buffer is undone by a device of the same type at the same density and body bias, and every current is a count of one NMOS unit. The buffer now shifts by -0.7 mV to +2.3 mV over the corners and crossings (buffer testbench, schematic).
+     - vos_mv and margin_mv of the buffer testbench at the corners of signoff/boxkey.toml and the crossings of signoff/crossings.toml. Row offset_systematic (±20 mV at every corner of signoff/boxkey.toml).
    * - 18
      - f_p sat at 16.51 MHz at tt, off the centre of its window, with 0.69 % sigma under mismatch.
      - Medium
