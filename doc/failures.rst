@@ -57,6 +57,8 @@ Gain -1.8 dB and offset -140 mV
 Offset moved 12 mV by finger count
    Splitting the output NMOS into eight fingers changed its effective width. The input PMOS was trimmed with the final finger count in place.
 
+The notes below from here to the end of this section were met in the buffer testbench on the schematic, at tt unless a corner is named.
+
 Level shift of -60 mV to +62 mV over corners, slow_hot, sf and fs
    The diamond follower's shift was a PMOS gate-source voltage less an NMOS one, which no sizing holds over process and temperature. The buffer became a same-type design, with an NMOS follower and diode pair making a copy of IN and each output device matched to a diode of its own type from that copy.
 
@@ -83,6 +85,32 @@ HD3 of -58 dBc at ss, bcs passives, 125 °C, 3.0 V
 
 Offset sigma of 7.2 mV at tt
    A single 2 µm by 1 µm reference unit set the five PMOS units, and its mismatch moved the copy. The reference grew to two units, every NMOS unit to four times the bias unit's area and the copy pair to twice its width (3.4 mV over 30 mismatch samples in plain ngspice runs).
+
+Layout
+------
+
+These were met while drawing the core, in ``signoff run signoff/core.toml`` unless another check is named.
+
+Wire loads in the core schematic
+   LVS failed on the estimated wire loads, which are ideal capacitors that no layout can hold. They were deleted from the core's schematics once it was drawn, because its extraction now carries the wiring.
+
+pSD.b between PMOS fingers
+   PMOS devices 0.6 µm apart left the PCells' pSD edges 0.24 µm apart against 0.31 µm, in the PMOS copy and cascode rows. Devices side by side are now 0.7 µm apart.
+
+NBL.b notch in the PMOS unit well
+   The kit's deck derives the buried layer from large NWells, and a drawn well 0.05 µm narrower than a PCell's own NWell left a notch. Every drawn well now extends 0.62 µm beyond the outer devices' Activ.
+
+M1.a sliver at a cascode tap
+   A tap's Metal1 inset by 0.2 µm left a 0.04 µm sliver where a dummy's strip met it. The tap Metal1 now covers the whole tap.
+
+M2.e in the channel
+   Found by layout/rules.py while the kit's deck passed. Metal2 tracks 0.4 µm wide count as wide lines and need 0.24 µm, and two rows' tracks met at 0.22 µm. The tracks are now 0.38 µm wide.
+
+Two nets' tracks at one height
+   After the copy diodes were resized, a VSS track from the conveyor and a ZP track from the gain mirror fell at the same height in the channel, and the script's own short check stopped it. A track that would meet another net's Metal2 in the channel now runs on Metal4.
+
+X-stage current read from a device that the extraction renames
+   The core testbench read the X-stage current from a schematic device, which reads zero on the extracted core, so every run was voided. The current is now read across the PMOS copy diode's degeneration resistor, with a replica resistor in the testbench giving the corner's resistance.
 
 Testbenches and measurements
 ----------------------------
