@@ -11,7 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", type=Path, help="ac.txt written by benches/ac.sp")
     parser.add_argument("png", type=Path)
-    parser.add_argument("--label", default="schematic, tt")
+    parser.add_argument("--label", default="extracted core, tt")
     args = parser.parse_args(argv)
 
     import matplotlib

@@ -58,7 +58,7 @@ The start-up time reads 0 µs because the reference current already lies within 
 
 The project needs `signoff`, the sign-off tool installed on the design machines. It runs the project's testbenches at every corner and over mismatch, checks the drawn core with the kit's DRC and LVS, simulates its extraction, holds each figure to the specification, and plants the project's faults in copies of the design. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. The present verdict is SIGNOFF OPEN.
 
-The other tools are ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt.
+The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt.
 
 ## Use
 
