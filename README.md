@@ -7,8 +7,8 @@ Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz an
  vin --Rs-- IN --R_in--+-- X --C/m--+-- N1 --------------------[SF]-- OUT --> next biquad
                        |            |
                    +---X----+      R/n -- VCM
-          VCM -----Y  core  |       |
-                   |   Z    |      R*n
+          VCM -----Y  core  |       |     core: drawn and extracted
+                   |   Z    |      R*n    bias, rc_net, buffer: schematic
                    +---+----+       |
                        +---- Z -----+
                              |
