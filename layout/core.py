@@ -227,18 +227,24 @@ def copy_row(kind, x0, y):
     return devices[-1].right + inset, devices[0].top + inset
 
 
-def pmos_cascodes(x0, y):
-    y0 = y + WELL + 1 + GAP
-    level = {net: y0 + offset for net, offset in
-             (("DP", 1.0), ("DPS", 1.8), ("DPC", 2.6), ("ZN", 4.2), ("ZNC", 5.8), ("ZNS", 6.6))}
-    x, cascodes = x0 + WELL, []
-    for name, source, drain in (("xpdcasc", "DPC", "DP"), ("xpccasc", "ZNC", "ZN")):
+def well_row(devices, x0, y, y0, level):
+    """PMOS devices side by side, each in its own well with its body on its source."""
+    x, placed = x0 + WELL, []
+    for name, source, drain in devices:
         device = Mos(name, x, y0)
         rail = own_well(source, [device], y)
         sources_to(source, device, rail + 0.4)
         sd(device, source, drain, level)
-        cascodes.append(device)
+        placed.append(device)
         x = device.right + 2 * WELL + WELL_GAP
+    return placed
+
+
+def pmos_cascodes(x0, y):
+    y0 = y + WELL + 1 + GAP
+    level = {net: y0 + offset for net, offset in
+             (("DP", 1.0), ("DPS", 1.8), ("DPC", 2.6), ("ZN", 4.2), ("ZNC", 5.8), ("ZNS", 6.6))}
+    cascodes = well_row((("xpdcasc", "DPC", "DP"), ("xpccasc", "ZNC", "ZN")), x0, y, y0, level)
     gate_track("VCP", cascodes, cascodes[0].top + 0.43)
     x = cascodes[-1].right + WELL + 1.5
     for k, (name, net) in enumerate((("xrpdiode", "DPS"), ("xrpcopy", "ZNS"))):
@@ -251,15 +257,8 @@ def pmos_cascodes(x0, y):
 def pmos_stage(x0, y):
     y0 = y + WELL + 1 + GAP
     level = levels(y0, ["VDD", "A", "Y", "B", "X", "DN"])
-    x, devices = x0 + WELL, []
-    for name, source, drain in (("xpsource", "VDD", "A"), ("xploop", "Y", "B"), ("xpx", "X", "DN")):
-        device = Mos(name, x, y0)
-        rail = own_well(source, [device], y)
-        sources_to(source, device, rail + 0.4)
-        sd(device, source, drain, level)
-        devices.append(device)
-        x = device.right + 2 * WELL + WELL_GAP
-    bias, loop, stage = devices
+    bias, loop, stage = well_row((("xpsource", "VDD", "A"), ("xploop", "Y", "B"), ("xpx", "X", "DN")),
+                                 x0, y, y0, level)
     gate_track("B", [loop, stage], stage.top + 0.43)
     gate_track("VBP", [bias], stage.top + 1.23)
     return stage.right + WELL, stage.top + 1.43
