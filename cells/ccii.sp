@@ -27,16 +27,16 @@ xpdcasc DP VCP DPC DPC sg13_hv_pmos w=64u l=0.4u ng=8 ; own well lowers vsg, lea
 xpcopy ZNC DP ZNS VDD sg13_hv_pmos w=80u l=0.8u ng=8 ; same as xpdiode
 xpccasc ZN VCP ZNC ZNC sg13_hv_pmos w=64u l=0.4u ng=8 ; same as xpdcasc
 xndiode DNC DN DNS VSS sg13_hv_nmos w=48u l=1.6u ng=8 ; 77 um2 for 0.36 % sigma, l splits vgs between xpx and xndcasc
-xndcasc DN VCN DNC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; 200 ua, source near 0.5 v
+xndcasc DN VCN DNC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; 180 ua, wide for vdsat at the hot corners
 xncopy ZPC DN ZPS VSS sg13_hv_nmos w=48u l=1.6u ng=8 ; same as xndiode
 xnccasc ZP VCN ZPC VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; same as xndcasc
 
 * degeneration
 * the copies are degenerated like the gain mirror units, so one pair of cascode gates
 * splits the headroom of every stack alike
-xrpdiode VDD DPS VSS rppd w=4u l=4.3u b=0 ; 0.3 kohm, 0.06 v at 200 ua
+xrpdiode VDD DPS VSS rppd w=4u l=4.3u b=0 ; 0.3 kohm, 0.055 v at 180 ua
 xrpcopy VDD ZNS VSS rppd w=4u l=4.3u b=0 ; same as xrpdiode
-xrndiode DNS VSS VSS rppd w=4u l=4u b=0 ; 0.28 kohm, 0.055 v at 200 ua
+xrndiode DNS VSS VSS rppd w=4u l=4u b=0 ; 0.28 kohm, 0.05 v at 180 ua
 xrncopy ZPS VSS VSS rppd w=4u l=4u b=0 ; same as xrndiode
 
 .ends ccii

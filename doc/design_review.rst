@@ -81,7 +81,7 @@ The architecture was read against the specification and the paper by independent
 Review of the first landed design
 ---------------------------------
 
-The first landed schematic was read device by device and simulated at the four locked corners and at the crossings of the plan, and the model, the measurements and their tests were read. Each case below was reproduced with the project's own testbenches before it was fixed.
+The first landed schematic was read device by device and simulated at the four locked corners and at the crossings of the plan, and the model, the measurements and their tests were read. Findings 14, 15 and 17 were reproduced with the project's own testbenches before they were fixed (ac and core testbenches at slow_hot_low_r and the four corners, buffer testbench at every corner and crossing), and finding 19 by reading the two testbenches. The other cases are given as the review reported them.
 
 .. list-table::
    :header-rows: 1
