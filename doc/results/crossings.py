@@ -180,7 +180,7 @@ def main(arguments=None):
         "holds at tt alone (fp_typ, power and passband_typ) are judged here at every corner too. Only their "
         "tt figures are the specification's.",
         "",
-        "The same rows at each corner and crossing (an empty cell is a corner that the row does not hold):",
+        "The same rows at each corner and crossing (an empty cell is a run that printed no figure for the row):",
         "",
         *per_corner,
         "",
