@@ -21,7 +21,7 @@ The architecture was read against the specification and the paper by independent
      - Absolute phase ceilings let f_p and q_p leave their windows when the lag moves between corners (11.3 MHz, q_p 4.84, 22.2 MHz in three worked cases).
      - High
      - The lag is budgeted as a change from tt (+4 to -2 degrees) and alpha_I within 0.4 %, held by the constant-gm bias.
-     - Rows fp and qp at the four corners. The core testbench prints tau_ns, phase_deg and alpha_i, so far run at tt for the predistortion.
+     - Rows fp and qp at the five corners of signoff/boxkey.toml. The core testbench prints tau_ns, phase_deg and alpha_i at every corner and crossing (doc/results/crossings.md).
    * - 3
      - Gain taken from the source rather than from IN reads 0.33 dB low, so a filter at +0.45 dB from IN to OUT would pass the passband row.
      - Medium
@@ -41,17 +41,17 @@ The architecture was read against the specification and the paper by independent
      - A beta multiplier stuck at zero current is "within 2 % of its final value" at once, so the start-up time reads 0 and a start-up fault cannot fail.
      - High
      - The final reference current must lie within 0.5 to 2 times its design value, or the figure is the run length. Supplies, VCM and the source DC ramp together.
-     - Row startup at the four corners, the planted fault with a start-up device that never conducts, and the start-up tests in tests/test_measure.py.
+     - Row startup at the five corners, the planted fault with a start-up device that never conducts, and the start-up tests in tests/test_measure.py.
    * - 7
      - Once core is drawn, a schematic-only patch to the gain mirror no longer changes what is simulated, so the 8:6 fault would pass.
      - High
      - The gain-mirror fault patches the schematic and the layout script together and rebuilds. The LVS fault lives in the core's own configuration.
-     - The planted gain-mirror fault (schematic part now). The layout part is pending with the drawn core.
+     - The planted gain-mirror fault, which patches cells/gain_mirror.sp and layout/core.py together and rebuilds the layout (spec:qp fails), and the layout fault in signoff/core.toml (lvs fails).
    * - 8
      - Headroom checked at the cold corner misses the current-source stacks, which a constant-gm bias makes tightest hot (1.8 times the tt Vdsat at ss, bcs passives, 125 C).
      - High
      - Current-source stacks are checked at slow_hot and at an added crossing (ss, bcs, 125 C, 3.0 V), gate-source stacks at slow_cold.
-     - Rows passband and hd3 (stretch) at slow_hot. The crossing runs are pending.
+     - Rows passband and hd3 (stretch) at slow_hot and at the fifth corner slow_hot_low_r (ss, bcs, 125 C, 3.0 V), and the margin testbench at every corner and crossing (doc/results/crossings.md).
    * - 9
      - Matching, mirror poles and headroom did not close at 0.3 % per mirror level (a 62 MHz mirror pole, or a copy that no longer fits under X at slow_cold).
      - Medium
@@ -98,12 +98,12 @@ The first landed schematic was read device by device and simulated at the four l
      - The X stage runs in a translinear loop of same-type devices, the 1:1 copies are degenerated like the gain-mirror units, and the cascode gates are set so that every stack keeps its margin hot with low resistors (see finding 15).
      - Corner slow_hot_low_r of signoff/boxkey.toml with every row, the margin testbench at every corner and crossing (doc/results/crossings.md).
    * - 15
-     - The X-stage current was set by matching a PMOS shifter against the NMOS X device and the reverse, with body effect on one side only. It ran from 106 µA (slow_cold) to 315 µA (slow_hot_low_r), and R_i moved +38 % at slow_cold where rppd moved +9 %.
+     - The X-stage current was set by matching a PMOS shifter against the NMOS X device and the reverse, with body effect on one side only. It ran from 106 µA (slow_cold) to 315 µA (slow_hot_low_r) in the core testbench on the schematic, and R_i moved +38 % at slow_cold where rppd moved +9 % (as the review reported it).
      - High
      - Each X device now mirrors a diode of its own type at the same source-bulk voltage, fed by five bias units, so the X stage carries about 18 bias units at every corner.
      - The core testbench prints iq_ua, ri_ohm and ri_ratio (R_i over an rppd resistor of the same corner) at every corner and crossing.
    * - 16
-     - At slow_hot the PMOS output cascode under Z left saturation at the positive peak of the tone, and HD3 was -48.7 dBc. The design note blamed the NMOS units.
+     - At slow_hot the PMOS output cascode under Z left saturation at the positive peak of the tone, and HD3 was -48.7 dBc (tran testbench in the first landed sign-off run, schematic). The design note blamed the NMOS units.
      - Medium
      - The PMOS cascode bias now comes from a unit diode in its own well, like the cascodes, over a resistor that tracks the degeneration, so the PMOS stacks share their headroom alike at every corner. The design note was corrected.
      - Row hd3 (stretch) at every corner, the margin table of doc/results/crossings.md.
@@ -113,7 +113,7 @@ The first landed schematic was read device by device and simulated at the four l
      - Every shift in the buffer is undone by a device of the same type at the same density and body bias, and every current is a count of one NMOS unit. The buffer now shifts by -0.7 mV to +2.3 mV over the corners and crossings (buffer testbench, schematic).
      - vos_mv and margin_mv of the buffer testbench at the corners of signoff/boxkey.toml and the crossings of signoff/crossings.toml. Row offset_systematic (±20 mV at every corner of signoff/boxkey.toml).
    * - 18
-     - f_p sat at 16.51 MHz at tt, off the centre of its window, with 0.69 % sigma under mismatch.
+     - f_p sat at 16.51 MHz at tt (ac testbench in the first landed sign-off run, schematic), off the centre of its window, with 0.69 % sigma under mismatch (as the review reported it).
      - Medium
      - The network is predistorted from the extracted core and corrected once in R and n together.
      - Row fp_typ on the extracted core. The 200-sample Monte Carlo record is not built yet and stays in signoff/pending.
@@ -128,7 +128,7 @@ The first landed schematic was read device by device and simulated at the four l
      - Not fixed yet. The lag form belongs to the model bench, which is not built.
      - Listed in signoff/pending under model_bench.
    * - 21
-     - correct_r moved R for f_p alone, and the n correction then pulled f_p off again by about the 0.43 % that the design landed low.
+     - correct_r moved R for f_p alone, and the n correction then pulled the network model's f_p off again by about the 0.43 % that the design landed low.
      - Medium
      - correct_rn moves R and n together by one Newton step with the model's Jacobian.
      - tests/test_model.py (joint correction cases), row fp_typ.

@@ -25,16 +25,22 @@ C_o of 65 fF
    Wide output cascodes loaded Z. Both cascodes were narrowed at the same density, giving 47 fF with the ideal reference.
 
 q_p 3.18 at ss, bcs, 125 °C, 3.0 V
-   Met in the ac testbench on the schematic at slow_hot_low_r. The X-stage current was set by matching an NMOS against a PMOS gate-source voltage with body effect on one side only, so it ran from 106 µA to 315 µA over the corners, and at this crossing the PMOS cascodes and the NMOS X device left saturation. The X stage now mirrors same-type loop diodes and the cascode gates were reset (the next two notes), and q_p is 3.64 there.
+   Met in the ac testbench on the schematic at slow_hot_low_r. The X-stage current was set by matching an NMOS against a PMOS gate-source voltage with body effect on one side only, so it ran from 106 µA to 315 µA over the corners, and at this crossing the PMOS cascodes and the NMOS X device left saturation. The X stage now mirrors same-type loop diodes and the cascode gates were reset (the next notes), and q_p is 3.63 there (ac testbench in signoff run signoff/boxkey.toml, extracted core).
 
 PMOS cascodes out of saturation hot
    Met in the margin testbench on the schematic at slow_hot_low_r, with xpdcasc at -129 mV, xpci at -122 mV and xpco at -202 mV of vds - vdsat at the tone's peak while the units they cascode had 390 mV to 570 mV. VCP came from a unit diode with its body on VDD above an I·R drop that grows as 1/µ, so body effect pushed VCP down as the drop grew. The diode now sits in its own well like the cascodes, and its resistor was set for the split at tt and at this crossing.
 
 Copy diodes squeezed their own cascodes
-   Met in the margin testbench on the schematic at slow_hot_low_r, where the undegenerated copy diodes left 570 mV to xpdiode and -97 mV to xpdcasc while the degenerated gain-mirror units split the same cascode gate evenly. The copies are now degenerated like the units, so one gate voltage suits every stack.
+   Met in the margin testbench on the schematic at slow_hot_low_r, where the undegenerated copy diodes, widened to 128 µm by 0.5 µm, left 371 mV to xpdiode and -97 mV to xpdcasc while the degenerated gain-mirror units split the same cascode gate evenly. The copies are now degenerated like the units, so one gate voltage suits every stack.
 
 Copy cascodes out of saturation at ff, 125 °C, 3.0 V
-   Met in the margin testbench on the schematic at fast_hot_low_v, with xpdcasc at -20 mV and xndcasc at 15 mV. Widening the copy diodes for the X stage's headroom had lowered their gate-source voltage, which the diode and its cascode share, below what both need where thresholds are low. The diodes are now 88 µm by 0.75 µm (PMOS) and 56 µm by 1.4 µm (NMOS), which leaves both the X stage and the cascodes at least 51 mV at every corner and crossing.
+   Met in the margin testbench on the schematic at fast_hot_low_v, with xpdcasc at -20 mV and xndcasc at 15 mV. Widening the copy diodes for the X stage's headroom had lowered their gate-source voltage, which the diode and its cascode share, below what both need where thresholds are low. The diodes went to 88 µm by 0.75 µm (PMOS) and 56 µm by 1.4 µm (NMOS), which left both the X stage and the cascodes at least 51 mV at every corner and crossing.
+
+R_i up 16 % at slow_hot_low_r after the diodes were lengthened
+   Met in the core testbench on the extracted core at slow_hot_low_r, where R_i over an rppd resistor rose 16.5 % above its tt value. The longer copy diodes and their 0.12 V of degeneration left the X devices little drain voltage hot, and their transconductance fell. The degeneration was halved to about 0.05 V and the diodes went to 80 µm by 0.8 µm (PMOS) and 48 µm by 1.6 µm (NMOS). R_i now rises 11.9 % there, and every core device keeps at least 68 mV (margin testbench, schematic, doc/results/crossings.md).
+
+Narrow cascode-bias diode
+   Met in the margin testbench on the schematic at slow_hot_low_r, in a trial that fed VCP from a quarter-width diode over a smaller resistor, so that the split would follow the overdrive. The PMOS units kept 389 mV while xpco fell to -148 mV, because the narrow diode's overdrive grew faster hot than the cascodes' did. The unit diode in its own well was kept.
 
 Input resistance 261 Ω after the loop change
    Met in the core testbench on the schematic at tt. The X devices carry less than four times the loop current because the loop diodes run at vds = vgs while the X devices see about 0.5 V, and short channels make the difference count. The X devices were widened at the same ratio to the loop diodes, giving 237 Ω.
@@ -108,6 +114,9 @@ M2.e in the channel
 
 Two nets' tracks at one height
    After the copy diodes were resized, a VSS track from the conveyor and a ZP track from the gain mirror fell at the same height in the channel, and the script's own short check stopped it. A track that would meet another net's Metal2 in the channel now runs on Metal4.
+
+Pole at 17.08 MHz with the extracted core
+   Met in the ac testbench on the extracted core at tt, with the network predistorted from the schematic. The schematic's transistors carry the kit's pre_layout estimate of overlap and fringe capacitance, which is larger than what the drawn core carries, so the extracted conveyor lags less and the pole rose above 16.91 MHz. The network was predistorted again from the extracted core (16.58 MHz in signoff run signoff/boxkey.toml).
 
 X-stage current read from a device that the extraction renames
    The core testbench read the X-stage current from a schematic device, which reads zero on the extracted core, so every run was voided. The current is now read across the PMOS copy diode's degeneration resistor, with a replica resistor in the testbench giving the corner's resistance.

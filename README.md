@@ -50,7 +50,7 @@ The figures below come from one `signoff run signoff/boxkey.toml` of the committ
 | HD3 at OUT, 0.5 Vpp at 2 MHz (stretch) | -50 dBc or less | -71.7 dBc | -54.4 dBc (slow_hot_low_r) | tran | met |
 | Output offset sigma, 50 mismatch samples at tt (stretch) | 6 mV or less | 18.7 mV | | offset | missed, open |
 
-The core's own configuration, signoff/core.toml, passes DRC, LVS and the C-only extraction of the drawn core, and holds its input resistance to the plan's 200 Ω to 300 Ω on the extracted core: 239.7 Ω at tt, 289.3 Ω at slow_cold and 204.2 Ω at fast_cold (core testbench). The core covers 18,255 µm².
+The core's own configuration, signoff/core.toml, passes DRC, LVS and the C-only extraction of the drawn core, and holds its input resistance to the plan's 200 Ω to 300 Ω on the extracted core: 239.7 Ω at tt, 289.3 Ω at slow_cold and 204.2 Ω at fast_cold (core testbench). The core covers 18,255 µm² (core.area_um2 of the same run).
 
 The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends. The offset sigma row was expected to be missed, since the DC current left at Z follows the difference of the two mirror halves' ratios. The other crossings of the operating ranges are recorded in doc/results/crossings.md. The response at tt is plotted in doc/response_tt.png, and the drawn core in doc/layout_core.png.
 
