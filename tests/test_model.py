@@ -180,8 +180,6 @@ def test_n_correction():
     assert simulated(second) == pytest.approx(4.0, rel=2e-3)
 
 
-# command
-
 def test_joint_correction_lands_f_and_q_together():
     # the circuit has 25 fF at N1 that the model leaves out
     model = loaded_design(c_x=30e-15)
@@ -209,6 +207,8 @@ def test_joint_correction_undoes_a_known_step():
     assert abs(r / design.r - 1.0) < 0.1 * 0.01
     assert abs(n / design.n - 1.0) < 0.1 * 0.02
 
+
+# command
 
 def test_command_paper_case():
     completed = subprocess.run([sys.executable, "-m", "model.predistort", str(CASES / "paper_phase.toml")],
