@@ -49,6 +49,10 @@ let zx_re = real(zx)
 let zx_mag = abs(zx)
 * lag against the dc sign of alpha_i, which is negative
 let lag = 180/pi*cph(-alpha)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata core_ac.txt alpha zx
 meas ac alpha_at_1m find alpha_re at=1meg
 meas ac zx_at_1m find zx_re at=1meg
 meas ac zx_peak max zx_mag from=100k to=1g
@@ -70,11 +74,16 @@ echo "phase_deg = $&phase_deg"
 alter @ix[acmag]=0
 alter @vz[acmag]=1
 alter rterm=13k
-ac lin 3 16.5meg 16.66meg
+ac dec 200 100k 1g
 let yz = -vz#branch
 let cz = imag(yz)/(2*pi*frequency)
+let gz = real(yz)
 meas ac co_f find cz at=16.58meg
+meas ac go_s find gz at=16.58meg
 let co_ff = 1e15*co_f
+let go_us = 1e6*go_s
 echo "co_ff = $&co_ff"
+echo "go_us = $&go_us"
+wrdata core_z.txt yz
 .endc
 .end

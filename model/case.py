@@ -37,6 +37,7 @@ SIMULATED = {
 
 REQUIRED = ("r_i", "c_o", "alpha_i", "c", "m", "fp_target", "qp_target")
 MODELS = ("closed_form", "network")
+CORRECTIONS = ("apart", "together")
 
 PAIRS = (("r", "fp"), ("r_previous", "fp_previous"), ("n", "qp"), ("n_previous", "qp_previous"))
 
@@ -71,6 +72,10 @@ def parse_case(text, path="case"):
         if name == "model":
             if value not in MODELS:
                 raise CaseError(f"{path}: model must be one of {', '.join(MODELS)}, got {value!r}")
+            case[name] = value
+        elif name == "correction":
+            if value not in CORRECTIONS:
+                raise CaseError(f"{path}: correction must be one of {', '.join(CORRECTIONS)}, got {value!r}")
             case[name] = value
         elif name in NUMBERS:
             case[name] = _number(path, "", name, value, NUMBERS[name])

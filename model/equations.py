@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass, replace
 
+import numpy as np
+
 
 @dataclass(frozen=True)
 class Design:
@@ -10,6 +12,12 @@ class Design:
     moves. Otherwise the lag follows the group delay, phi = tau/(R*C).
     r_load is R_s + R_in, the path from X back to the source, or None when
     the input does not load X.
+
+    tau_pole, when set, adds a single pole to the delay, so that the
+    conveyor's gain is alpha*exp(-s*tau)/(1 + s*tau_pole) (model.network).
+    l_i is the inductive part of the X port (Z_X = R_i + s*L_i), g_o the
+    conductance beside C_o at Z, and g_x and g_n1 the conductances to
+    ground at X and N1. Only model.network sees these five.
     """
 
     r: float
@@ -24,15 +32,34 @@ class Design:
     r_load: float | None = None
     c_x: float = 0.0
     c_n1: float = 0.0
+    tau_pole: float = 0.0
+    l_i: float = 0.0
+    g_o: float = 0.0
+    g_x: float = 0.0
+    g_n1: float = 0.0
 
     def with_values(self, **changes):
         return replace(self, **changes)
 
     @property
     def phi(self):
+        """Lag at 1/(R*C) in radians, as (3_LP) and (4_LP) take it."""
         if self.phase is not None:
             return self.phase
-        return self.tau / (self.r * self.c)
+        return self.tau / (self.r * self.c) + math.atan(self.tau_pole / (self.r * self.c))
+
+    def lag(self, s):
+        """alpha_I(s)/alpha_I, the conveyor's lag.
+
+        A single pole and a delay. Fitted to the core testbench's alpha_I(f)
+        from 100 kHz to three times 1/(2*pi*R*C), this form leaves a residue
+        near 1e-4, a delay alone 5e-3 (it has no droop in magnitude) and a
+        single pole alone 1.2e-2 (too much droop). The droop matters because
+        1/q_p moves by d(alpha_I)/(m*n), and a delay alone reads q_p high.
+        """
+        if self.phase is not None:
+            return np.exp(-s * self.phase * self.r * self.c)
+        return np.exp(-s * self.tau) / (1.0 + s * self.tau_pole)
 
     @property
     def loaded(self):

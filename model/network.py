@@ -11,13 +11,12 @@ from model import equations
 def _matrix(design, s):
     r, c, m, n = design.r, design.c, design.m, design.n
     g_in = 0.0 if design.r_load is None else 1.0 / design.r_load
-    gain = design.alpha * np.exp(-s * design.tau) if design.phase is None else (
-        design.alpha * np.exp(-s * design.phase * r * c))
+    gain = design.alpha * design.lag(s)
     return np.array([
-        [g_in + s * (c / m + design.c_x), -s * c / m, 0.0, 1.0],
-        [1.0, 0.0, 0.0, -design.r_i],
-        [-s * c / m, s * (c / m + design.c_n1) + n / r + 1.0 / (r * n), -1.0 / (r * n), 0.0],
-        [0.0, -1.0 / (r * n), 1.0 / (r * n) + s * (c * m + design.c_o), gain],
+        [g_in + design.g_x + s * (c / m + design.c_x), -s * c / m, 0.0, 1.0],
+        [1.0, 0.0, 0.0, -(design.r_i + s * design.l_i)],
+        [-s * c / m, s * (c / m + design.c_n1) + design.g_n1 + n / r + 1.0 / (r * n), -1.0 / (r * n), 0.0],
+        [0.0, -1.0 / (r * n), 1.0 / (r * n) + design.g_o + s * (c * m + design.c_o), gain],
     ], dtype=complex)
 
 

@@ -192,8 +192,8 @@ def run(case):
     result = predistort(design, f_target, q_target, r_source, gain_db, g_buf, model)
 
     simulated = case.get("simulated")
-    joint = simulated and {"r", "n", "fp", "qp"} <= set(simulated) and not (
-        {"r_previous", "n_previous"} & set(simulated))
+    joint = simulated and case.get("correction", "together") == "together" and (
+        {"r", "n", "fp", "qp"} <= set(simulated)) and not ({"r_previous", "n_previous"} & set(simulated))
     if joint:
         drawn = _loaded(result.with_values(r=simulated["r"], n=simulated["n"]), r_source, gain_db, g_buf)
         r, n = correct_rn(drawn, f_target, q_target, simulated["fp"], simulated["qp"], model)

@@ -240,6 +240,36 @@ def test_command_correction_case(capsys):
     assert values["n"] < 0.8645
 
 
+# each committed predistortion step, with the figures that the design note records for it
+RECORDED_STEPS = {
+    "step1.toml": {"r_ohm": 7320.0, "n": 0.8778, "r_in_ohm": 12620.0, "fp_mhz": 16.58, "qp": 4.00},
+    "step2.toml": {"r_ohm": 7233.0, "n": 0.8541, "r_in_ohm": 12820.0, "fp_mhz": 16.67, "qp": 4.34},
+    "step3.toml": {"r_ohm": 7471.0, "n": 0.9014, "r_in_ohm": 12570.0, "fp_mhz": 16.58, "qp": 4.10},
+    "step4.toml": {"r_ohm": 7369.0, "n": 0.8730, "r_in_ohm": 12800.0, "fp_mhz": 16.69, "qp": 4.54},
+}
+RECORD = ROOT / "doc" / "predistortion"
+
+
+def test_every_committed_step_is_held():
+    assert sorted(path.name for path in RECORD.glob("*.toml")) == sorted(RECORDED_STEPS)
+
+
+@pytest.mark.parametrize("name", RECORDED_STEPS)
+def test_committed_step_reproduces(name, capsys):
+    assert predistort.main([str(RECORD / name)]) == 0
+    values = figures(capsys.readouterr().out)
+    for figure, recorded in RECORDED_STEPS[name].items():
+        assert values[figure] == pytest.approx(recorded, rel=6e-4), figure
+
+
+def test_step_corrections_differ():
+    # the same simulated point corrected apart and together lands on different r
+    text = (RECORD / "step2.toml").read_text()
+    apart = predistort.run(parse_case(text))
+    together = predistort.run(parse_case(text.replace('correction = "apart"', 'correction = "together"')))
+    assert abs(apart["r_ohm"] - together["r_ohm"]) > 20.0
+
+
 BASE = """
 r_i = 240.0
 c_o = 50e-15
@@ -265,6 +295,7 @@ BAD_CASES = {
     "no lag": BASE.replace("tau = 1.2e-9\n", ""),
     "node capacitance without network": BASE + "c_n1 = 20e-15\n",
     "unknown model": BASE + "model = \"spice\"\n",
+    "unknown correction": BASE + "correction = \"jointly\"\n",
     "half a simulated pair": BASE + "[simulated]\nr = 7000.0\n",
     "unknown simulated key": BASE + "[simulated]\nr = 7000.0\nfp = 16e6\nq = 3.9\n",
 }
