@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import ac
+from measure import ac, noise
 from measure.common import MeasureError, read_wrdata
 from model import conveyor, network
 from model.equations import Design
@@ -227,6 +227,9 @@ def measure(environment):
     simulated = ac.measure(filter_folder, None)
     f_sim, q_sim = simulated["fp_mhz"] * 1e6, simulated["qp"]
 
+    noise_folder, _ = simulate("noise", "benches/noise.sp", environment)
+    output_noise = noise.measure(noise_folder, None)
+
     return {
         "fp_err_pct": error_pct(f_model, f_sim),
         "qp_err_pct": error_pct(q_model, q_sim),
@@ -251,6 +254,7 @@ def measure(environment):
         "cx_ff": design.c_x * 1e15,
         "cn1_ff": design.c_n1 * 1e15,
         "gn1_us": design.g_n1 * 1e6,
+        "noise_uvrms": output_noise["noise_uvrms"],
     }
 
 
