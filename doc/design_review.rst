@@ -111,7 +111,7 @@ The first landed schematic was read device by device and simulated at the four l
      - The diamond buffer's level shift is the difference of a PMOS and an NMOS gate-source voltage. It reads -60 mV at slow_hot, +26 mV at slow_cold, +34 mV at fast_cold and about 62 mV at sf and fs, and it adds up along a fourth-order cascade.
      - High
      - Every shift in the buffer is undone by a device of the same type at the same density and body bias, and every current is a count of one NMOS unit. The buffer now shifts by -0.7 mV to +2.3 mV over the corners and crossings (buffer testbench, schematic).
-     - vos_mv and margin_mv of the buffer testbench at the corners of signoff/boxkey.toml and the crossings of signoff/crossings.toml. Row offset_systematic (±20 mV at every corner of signoff/boxkey.toml).
+     - vos_mv and margin_mv of the buffer testbench at the corners of signoff/boxkey.toml and the crossings of doc/results/crossings.toml. Row offset_systematic (±20 mV at every corner of signoff/boxkey.toml).
    * - 18
      - f_p sat at 16.51 MHz at tt (ac testbench in the first landed sign-off run, schematic), off the centre of its window, with 0.69 % sigma under mismatch (as the review reported it).
      - Medium

@@ -68,6 +68,6 @@ The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen
 
 `make test` runs the Python tests, draws the core, measures LU.b and the wide-metal spacings on it with layout/rules.py, then runs `signoff run` on signoff/core.toml and signoff/boxkey.toml over every corner and fault, then prints signoff/pending. CI (.ci/run) installs the Python packages and runs this command.
 
-`make crossings` runs every testbench at the corners and at the crossings of signoff/crossings.toml and rewrites doc/results/crossings.md.
+`make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml and rewrites doc/results/crossings.md.
 
 The design, the predistortion record and its departures from the paper are in doc/design_note.rst, the faults found in the plan in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
