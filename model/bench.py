@@ -255,6 +255,9 @@ def measure(environment):
         "cn1_ff": design.c_n1 * 1e15,
         "gn1_us": design.g_n1 * 1e6,
         "noise_uvrms": output_noise["noise_uvrms"],
+        "noise_1mhz_nv": output_noise["noise_1mhz_nv"],
+        "noise_fp_nv": output_noise["noise_fp_nv"],
+        "dynamic_range_db": output_noise["dynamic_range_db"],
     }
 
 
