@@ -16,7 +16,7 @@ The architecture was read against the specification and the paper by independent
      - The conveyor's lag was taken at f_p. After predistortion 1/(2 pi R C) sits near 22.5 MHz, where a 1.68 ns delay is 13.6 degrees rather than 10, and (3_LP) then predicts f_p 5.4 % high (8.9 % at slow_hot).
      - High
      - The lag enters as a group delay tau from the phase slope of I_Z/I_X, and phi = tau/(R C) is formed for the drawn R and C. A second known-answer case holds the delay (16.34 MHz at R = 7.85 kohm, n = 1).
-     - tests/test_model.py (both known-answer cases). The model_fp row is pending until the model bench exists.
+     - tests/test_model.py (both known-answer cases), and row model_fp at the five corners, where the model bench forms the lag from this corner's fitted delay and pole and the drawn R and C (0.043 % or less, signoff run signoff/boxkey.toml).
    * - 2
      - Absolute phase ceilings let f_p and q_p leave their windows when the lag moves between corners (11.3 MHz, q_p 4.84, 22.2 MHz in three worked cases).
      - High
@@ -46,7 +46,7 @@ The architecture was read against the specification and the paper by independent
      - Once core is drawn, a schematic-only patch to the gain mirror no longer changes what is simulated, so the 8:6 fault would pass.
      - High
      - The gain-mirror fault patches the schematic and the layout script together and rebuilds. The LVS fault lives in the core's own configuration.
-     - The planted gain-mirror fault, which patches cells/gain_mirror.sp and layout/core.py together and rebuilds the layout (spec:qp fails), and the layout fault in signoff/core.toml (lvs fails).
+     - The planted gain-mirror fault, which patches cells/gain_mirror.sp and layout/core.py together and rebuilds the layout (spec:qp fails, and as a second entry spec:alpha_i of the model bench fails), and the layout fault in signoff/core.toml (lvs fails).
    * - 8
      - Headroom checked at the cold corner misses the current-source stacks, which a constant-gm bias makes tightest hot (1.8 times the tt Vdsat at ss, bcs passives, 125 C).
      - High
@@ -66,7 +66,7 @@ The architecture was read against the specification and the paper by independent
      - Capacitance at N1 is outside the closed forms. 25 fF moves q_p from 3.37 to 3.16, and 100 fF lowers f_p by 2.2 %.
      - Medium
      - The model also solves the three-node network with the capacitances at X, N1 and Z.
-     - tests/test_model.py (network solve). Row model_fp when the model bench exists.
+     - tests/test_model.py (network solve). The model bench reads the admittance from X, N1 and Z to ground at each corner (benches/network.sp) and feeds it to the network solve, row model_fp.
    * - 12
      - A known-answer test at n = 1 passes code with R/n and R*n swapped, which would draw n = 1.106 and q_p = 2.4.
      - Medium
@@ -76,7 +76,7 @@ The architecture was read against the specification and the paper by independent
      - A signed model error passes the one-sided 3 % row. A model that predicts 14.1 MHz against 16.6 MHz prints -15 % and passes.
      - High
      - fp_err_pct is defined as 100 abs(f_model - f_sim)/f_sim, with tests at 5 % low and 5 % high that must both print 5.
-     - Not built yet. The rule stands with the model bench in signoff/pending.
+     - tests/test_model_bench.py (a model 5 % low and 5 % high both print fp_err_pct = 5) and row model_fp.
 
 Review of the first landed design
 ---------------------------------
@@ -125,8 +125,8 @@ The first landed schematic was read device by device and simulated at the four l
    * - 20
      - A group delay alone predicts q_p 8 % high where a single pole of the same delay matches the transistors.
      - Medium
-     - Not fixed yet. The lag form belongs to the model bench, which is not built.
-     - Listed in signoff/pending under model_bench.
+     - The lag is a single pole and a delay, fitted to the magnitude and phase of alpha_I(f) up to three times 1/(2 pi R C) at each corner (rms residue 1e-4 or less, where a delay alone leaves 5e-3). The model also takes Z_X = R_i + s L_i, the conductance at Z and the node admittances.
+     - tests/test_model_bench.py (lag fit known answers), rows model_fp and model_qp (stretch, 1.7 % or less at the five corners, signoff run signoff/boxkey.toml).
    * - 21
      - correct_r moved R for f_p alone, and the n correction then pulled the network model's f_p off again by about the 0.43 % that the design landed low.
      - Medium

@@ -132,3 +132,12 @@ Figures lost between analyses
 
 Pole fit biased by up to 1.7 %
    A fit with a delay and an s² term could not absorb the slow phase of a pole-zero doublet below the band or a real pole at 3 f_p. Terms in 1/s and 1/s² in the exponent brought the doublet's bias under 0.07 %. A real pole at 3 f_p still moves q_p by 0.21 %, over the 0.2 % aim, and stays in the tests as a listed miss.
+
+Model bench lost the kit's device models
+   The first model bench wrote its own .spiceinit into each run folder to set one thread, which replaced signoff's start-up file, so ngspice found no rppd or PSP model (model bench at tt). The bench now leaves the start-up file to signoff, which sets one thread and loads the models.
+
+Core probe missing on the extracted core
+   The core testbench probes v(xcore.xccii.dps), and the extracted core names that net xccii_dps at its top, so the model bench's core run stopped at the first measure (tt, extracted core). The bench renames a probe into an extracted cell the same way before it simulates.
+
+Predistortion step replayed with the wrong correction
+   After the joint correction was added, the committed second step ran through it and gave R = 7.194 kΩ where the step had drawn 7.233 kΩ with R and n corrected apart. No test ran the committed steps. Each case now names its correction, and a test holds every committed step to the R, n, R_in, f_p and q_p recorded for it.
