@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff crossings layout layout_plot rules
+.PHONY: all filter plot test pytest signoff crossings layout layout_plot rules datasheet
 
 all: filter
 
@@ -42,3 +42,8 @@ signoff: layout
 # every bench at every corner and crossing, recorded in doc/results/crossings.md
 crossings:
 	$(PYTHON) doc/results/crossings.py
+
+# doc/datasheet.rst, its plots and the readme's results, from the last sign-off run and the records
+datasheet:
+	$(PYTHON) doc/datasheet.py --check || $(MAKE) signoff
+	$(PYTHON) doc/datasheet.py
