@@ -87,8 +87,10 @@ def fit_pole(frequency, h, rounds=8):
             break
         band = selected
         fit = _fit_band(2.0 * math.pi * frequency[band], h[band], 2.0 * math.pi * f_p, q_p, gain)
-        if not (fit.q_p > 0.0 and frequency[0] < fit.f_p < frequency[-1]):
+        if not (frequency[0] < fit.f_p < frequency[-1]):
             raise MeasureError("pole fit ran away")
+        if not fit.q_p > 0.5:
+            raise MeasureError(f"pole fit ran away to q_p {fit.q_p:.3g}, two real poles rather than a complex pair")
         f_p, q_p, gain = fit.f_p, fit.q_p, fit.gain
     if fit.error > MAXIMUM_FIT_ERROR:
         raise MeasureError(f"response is not a pole pair near {f_p / 1e6:.4g} MHz "
