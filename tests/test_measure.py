@@ -121,6 +121,85 @@ def test_ac_stopband_takes_largest_point(spike_frequency, tmp_path, capsys):
     assert values["stop_atten_db"] > 30.0
 
 
+def stopband_sweep():
+    # 150 MHz and 1 GHz each fall between two samples, so an edge value is interpolated
+    away = (np.abs(np.log(SWEEP / 150e6)) > 0.03) & (np.abs(np.log(SWEEP / 1e9)) > 0.03)
+    return np.sort(np.concatenate([SWEEP[away], [146e6, 154e6, 0.975e9, 1.025e9]]))
+
+
+def edge_value(frequency, value, frequency_beyond, value_beyond, edge):
+    fraction = math.log(edge / frequency) / math.log(frequency_beyond / frequency)
+    return value + fraction * (value_beyond - value)
+
+
+FLOOR = 1e-3
+BUMP = 0.02
+
+STOPBAND_BUMPS = {
+    "inside at 154 MHz": (154e6, BUMP),
+    "outside at 146 MHz": (146e6, edge_value(146e6, BUMP, 154e6, FLOOR, 150e6)),
+    "inside at 975 MHz": (0.975e9, BUMP),
+    "outside at 1.025 GHz": (1.025e9, edge_value(0.975e9, FLOOR, 1.025e9, BUMP, 1e9)),
+}
+
+
+@pytest.mark.parametrize("name", STOPBAND_BUMPS)
+def test_ac_stopband_bump_at_edge(name, tmp_path, capsys):
+    bump_frequency, largest = STOPBAND_BUMPS[name]
+    frequency = stopband_sweep()
+    h = biquad(frequency, 16.58e6, 4.0)
+    h[frequency > 40e6] = FLOOR
+    h[frequency == bump_frequency] = BUMP
+    write_wrdata(tmp_path / "ac.txt", {"frequency": frequency, "h": h})
+    values = measured(ac, tmp_path, capsys)
+    expected = 20.0 * math.log10(abs(biquad(1e5, 16.58e6, 4.0)) / largest)
+    assert values["stop_atten_db"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_ac_stopband_of_plain_biquad(tmp_path, capsys):
+    write_wrdata(tmp_path / "ac.txt", good_ac())
+    values = measured(ac, tmp_path, capsys)
+    below, above = SWEEP[SWEEP < 150e6][-1], SWEEP[SWEEP > 150e6][0]
+    largest = edge_value(below, abs(biquad(below, 16.58e6, 4.0)), above, abs(biquad(above, 16.58e6, 4.0)), 150e6)
+    expected = 20.0 * math.log10(abs(biquad(1e5, 16.58e6, 4.0)) / largest)
+    assert values["stop_atten_db"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", AC_CASES)
+def test_ac_inverted_response_reads_the_same(name, tmp_path, capsys):
+    f_p, q_p, extra = AC_CASES[name]
+    h = biquad(SWEEP, f_p, q_p) * extra(SWEEP)
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": h})
+    upright = measured(ac, tmp_path, capsys)
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": -h})
+    inverted = measured(ac, tmp_path, capsys)
+    assert inverted["fp_mhz"] == pytest.approx(f_p / 1e6, rel=2e-3)
+    assert inverted["qp"] == pytest.approx(q_p, rel=2e-3)
+    assert inverted == pytest.approx(upright, rel=1e-5)
+    assert ac.fit_pole(SWEEP, -h).gain < 0.0
+
+
+NOT_A_POLE_PAIR = {
+    "two pole pairs": lambda f: biquad(f, 14e6, 4.0) + biquad(f, 20e6, 4.0),
+    "repeated pole pair": lambda f: biquad(f, 16.58e6, 2.0) ** 2,
+    "bump on a flat response": lambda f: pole(f, 30e6) ** 2 * (1.0 + 3.0 * np.exp(-(np.log(f / 16.58e6) / 0.1) ** 2)),
+}
+
+
+@pytest.mark.parametrize("name", NOT_A_POLE_PAIR)
+def test_ac_peak_that_is_no_pole_pair_fails(name, tmp_path, capsys):
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": NOT_A_POLE_PAIR[name](SWEEP)})
+    assert "not a pole pair" in fails(ac, tmp_path, capsys)
+
+
+# a quarter turn leaves no real gain, and at q_p 1.2 the fit used to settle on two real poles
+@pytest.mark.parametrize("q_p", [1.2, 4.0])
+@pytest.mark.parametrize("turn", [1j, -1j])
+def test_ac_quarter_turn_fails(q_p, turn, tmp_path, capsys):
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": turn * biquad(SWEEP, 16.58e6, q_p)})
+    fails(ac, tmp_path, capsys)
+
+
 def test_ac_reads_signoff_dir(tmp_path, monkeypatch):
     write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": biquad(SWEEP, 16.58e6, 4.0)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -176,12 +255,31 @@ def ac_short_sweep(path):
     write_wrdata(path, {"frequency": frequency, "h": biquad(frequency, 16.58e6, 4.0)})
 
 
+def ac_late_start(path):
+    frequency = np.logspace(6.0, math.log10(2e9), 331)
+    write_wrdata(path, {"frequency": frequency, "h": biquad(frequency, 16.58e6, 4.0)})
+
+
+def ac_zero_frequency(path):
+    columns = good_ac()
+    columns["frequency"] = columns["frequency"].copy()
+    columns["frequency"][0] = 0.0
+    write_wrdata(path, columns)
+
+
+def ac_negative_frequency(path):
+    columns = good_ac()
+    columns["frequency"] = columns["frequency"].copy()
+    columns["frequency"][0] = -columns["frequency"][0]
+    write_wrdata(path, columns)
+
+
 def ac_empty(path):
     path.write_text("")
 
 
 AC_FAULTS = [ac_missing_column, ac_real_only, ac_garbled, ac_short_line, ac_not_finite, ac_few_points,
-             ac_no_peak, ac_short_sweep, ac_empty]
+             ac_no_peak, ac_short_sweep, ac_late_start, ac_zero_frequency, ac_negative_frequency, ac_empty]
 
 
 @pytest.mark.parametrize("fault", AC_FAULTS, ids=lambda fault: fault.__name__)
