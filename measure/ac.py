@@ -67,6 +67,8 @@ def fit_pole(frequency, h, rounds=8):
     frequency = np.asarray(frequency, dtype=float)
     h = np.asarray(h, dtype=complex)
     magnitude = np.abs(h)
+    if magnitude[0] == 0.0:
+        raise MeasureError("|h| is zero at the start of the sweep, so the DC gain is unknown")
     peak = int(np.argmax(magnitude))
     if peak == 0 or peak == len(h) - 1:
         raise MeasureError("|h| has no peak inside the sweep, so no complex pole pair is seen")
