@@ -31,6 +31,15 @@ def write_wrdata(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def with_repeats(columns, rows, stale):
+    """Rows written twice as at an ngspice breakpoint, the first copy offset by stale."""
+    count = columns["time"].size
+    index = np.concatenate([np.arange(count), rows])
+    order = np.lexsort((np.concatenate([np.ones(count), np.zeros(len(rows))]), index))
+    return {name: np.concatenate([values, values[rows] + stale.get(name, 0.0)])[order]
+            for name, values in columns.items()}
+
+
 def measured(module, folder, capsys, *arguments):
     code = module.main(["--dir", str(folder), *arguments])
     captured = capsys.readouterr()
@@ -274,12 +283,25 @@ def ac_negative_frequency(path):
     write_wrdata(path, columns)
 
 
+def ac_zero_at_start(path):
+    columns = good_ac()
+    columns["h"][0] = 0.0
+    write_wrdata(path, columns)
+
+
+def ac_zero_stopband(path):
+    columns = good_ac()
+    columns["h"][SWEEP > 100e6] = 0.0
+    write_wrdata(path, columns)
+
+
 def ac_empty(path):
     path.write_text("")
 
 
 AC_FAULTS = [ac_missing_column, ac_real_only, ac_garbled, ac_short_line, ac_not_finite, ac_few_points,
-             ac_no_peak, ac_short_sweep, ac_late_start, ac_zero_frequency, ac_negative_frequency, ac_empty]
+             ac_no_peak, ac_short_sweep, ac_late_start, ac_zero_frequency, ac_negative_frequency,
+             ac_zero_at_start, ac_zero_stopband, ac_empty]
 
 
 @pytest.mark.parametrize("fault", AC_FAULTS, ids=lambda fault: fault.__name__)
@@ -313,8 +335,17 @@ def uneven_time(end, smallest, largest):
     return np.append(time, end)
 
 
-def tran_columns(gain=0.95, hd3_dbc=-55.0, power=4.6e-3, end=3.3e-6):
-    time = uneven_time(end, 0.2e-9, 1.5e-9)
+def crowded_time(end, fine, coarse):
+    """Fine steps while the pdd ripple is high and coarse ones while it is low."""
+    grid = np.arange(0.0, end, fine)
+    high = np.sin(4.0 * math.pi * TONE * grid) > 0.0
+    keep = high | (np.arange(grid.size) % round(coarse / fine) == 0)
+    return np.append(grid[keep], end)
+
+
+def tran_columns(gain=0.95, hd3_dbc=-55.0, power=4.6e-3, end=3.3e-6, time=None, ripple=0.5e-3):
+    if time is None:
+        time = uneven_time(end, 0.2e-9, 1.5e-9)
     phase = 2.0 * math.pi * TONE * time
     amplitude = 0.25
     third = gain * amplitude * 10.0 ** (hd3_dbc / 20.0)
@@ -323,7 +354,7 @@ def tran_columns(gain=0.95, hd3_dbc=-55.0, power=4.6e-3, end=3.3e-6):
     early_gain = np.where(settled, gain, 1.3 * gain)
     vin = 1.65 + amplitude * np.sin(phase)
     vout = 1.6 + early_gain * amplitude * np.sin(phase - 0.4) + third * np.sin(3.0 * phase + 1.0)
-    pdd = np.where(settled, power, 2.0 * power) + 0.5e-3 * np.sin(2.0 * phase)
+    pdd = np.where(settled, power, 2.0 * power) + ripple * np.sin(2.0 * phase)
     return {"time": time, "vin": vin, "vout": vout, "pdd": pdd}
 
 
@@ -340,6 +371,25 @@ def test_tran_interpolation_adds_no_distortion(tmp_path, capsys):
     write_wrdata(tmp_path / "tran.txt", tran_columns(hd3_dbc=-150.0))
     values = measured(tran, tmp_path, capsys)
     assert values["hd3_dbc"] < -100.0
+
+
+def test_tran_power_is_time_weighted(tmp_path, capsys):
+    columns = tran_columns(time=crowded_time(3.3e-6, 0.3e-9, 2.4e-9), ripple=2e-3)
+    window = columns["time"] >= 3.3e-6 - 4.0 / TONE
+    assert np.mean(columns["pdd"][window]) > 1.1 * 4.6e-3
+    write_wrdata(tmp_path / "tran.txt", columns)
+    values = measured(tran, tmp_path, capsys, "--freq", "2e6", "--periods", "4")
+    assert values["power_mw"] == pytest.approx(4.6, rel=1e-3)
+
+
+def test_tran_repeated_time_points(tmp_path, capsys):
+    columns = tran_columns()
+    rows = np.append(np.arange(50, columns["time"].size, 97), columns["time"].size - 1)
+    write_wrdata(tmp_path / "tran.txt", with_repeats(columns, rows, {"vout": 0.05, "pdd": 5e-3}))
+    values = measured(tran, tmp_path, capsys, "--freq", "2e6", "--periods", "4")
+    assert values["pass_gain_db"] == pytest.approx(20.0 * math.log10(0.95), abs=2e-3)
+    assert values["hd3_dbc"] == pytest.approx(-55.0, abs=0.05)
+    assert values["power_mw"] == pytest.approx(4.6, rel=1e-3)
 
 
 def tran_negative_power(path):
@@ -429,6 +479,25 @@ def test_step_q4_passes_and_q10_fails_the_limit(tmp_path, capsys):
     assert measured(step, tmp_path, capsys, "--t-step", "100e-9")["ring_decay_db"] < -40.0
     write_wrdata(tmp_path / "step.txt", step_columns(12.0))
     assert measured(step, tmp_path, capsys, "--t-step", "100e-9")["ring_decay_db"] > -20.0
+
+
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_step_later_overshoot_larger_than_first(size, tmp_path, capsys):
+    columns = step_columns(4.0, size=size)
+    elapsed = (columns["time"] - 100e-9) * 16.58e6
+    later = np.where((elapsed > 3.0) & (elapsed < 5.0), np.sin(math.pi * (elapsed - 3.0) / 2.0) ** 2, 0.0)
+    columns["vout"] = columns["vout"] + size * later
+    write_wrdata(tmp_path / "step.txt", columns)
+    values = measured(step, tmp_path, capsys, "--t-step", "100e-9", "--fp", "16.58e6")
+    assert values["ring_decay_db"] == pytest.approx(expected_ring_decay(4.0)[0], abs=0.05)
+
+
+def test_step_repeated_time_points(tmp_path, capsys):
+    columns = step_columns(4.0)
+    rows = np.append(np.arange(30, columns["time"].size, 61), columns["time"].size - 1)
+    write_wrdata(tmp_path / "step.txt", with_repeats(columns, rows, {"vout": 0.01}))
+    values = measured(step, tmp_path, capsys, "--t-step", "100e-9", "--fp", "16.58e6")
+    assert values["ring_decay_db"] == pytest.approx(expected_ring_decay(4.0)[0], abs=0.05)
 
 
 def step_no_overshoot(path):
@@ -524,6 +593,31 @@ def test_startup_dead_bias_reports_run_length(final, dead_first, tmp_path, capsy
     write_wrdata(tmp_path / files[1], alive)
     values = measured(startup, tmp_path, capsys, "--design", "10e-6")
     assert values["t_start_us"] == pytest.approx(24.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio, started", [(0.499, False), (0.501, True), (1.999, True), (2.001, False)])
+@pytest.mark.parametrize("file", ["startup_1us.txt", "startup_100us.txt"])
+def test_startup_final_current_bounds(ratio, started, file, tmp_path, capsys):
+    ramps = {"startup_1us.txt": 1e-6, "startup_100us.txt": 100e-6}
+    other = "startup_100us.txt" if file == "startup_1us.txt" else "startup_1us.txt"
+    write_wrdata(tmp_path / file, settling_trace(ramps[file], 0.3e-6, 1.0e-6, end_after_ramp=24e-6,
+                                                 final=ratio * DESIGN_CURRENT))
+    write_wrdata(tmp_path / other, settling_trace(ramps[other], 0.2e-6, 0.4e-6))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    expected = 1e6 * settled_after(0.3e-6, 1.0e-6) if started else 24.0
+    assert values["t_start_us"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_startup_repeated_time_points(tmp_path, capsys):
+    # the entry lies 150 ns into the 200 ns step from 0.95 to 0.99 of the final current,
+    # and both ends of that step are written twice
+    time = np.concatenate([np.linspace(0.0, 3e-6, 301), [3.2e-6], np.linspace(3.3e-6, 26e-6, 228)])
+    iref = np.concatenate([np.linspace(0.0, 0.95, 301), [0.99], np.full(228, 1.0)]) * DESIGN_CURRENT
+    trace = with_repeats({"time": time, "iref": iref}, np.array([300, 301]), {"iref": -0.02 * DESIGN_CURRENT})
+    write_wrdata(tmp_path / "startup_1us.txt", trace)
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(3.15 - 1.0, abs=1e-3)
 
 
 def startup_short_run(folder):
