@@ -202,11 +202,11 @@ def test_ac_peak_that_is_no_pole_pair_fails(name, tmp_path, capsys):
 
 
 # a quarter turn leaves no real gain, and at q_p 1.2 the fit used to settle on two real poles
-@pytest.mark.parametrize("q_p", [1.2, 4.0])
+@pytest.mark.parametrize("q_p, reason", [(1.2, "two real poles"), (4.0, "not a pole pair")])
 @pytest.mark.parametrize("turn", [1j, -1j])
-def test_ac_quarter_turn_fails(q_p, turn, tmp_path, capsys):
+def test_ac_quarter_turn_fails(q_p, reason, turn, tmp_path, capsys):
     write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": turn * biquad(SWEEP, 16.58e6, q_p)})
-    fails(ac, tmp_path, capsys)
+    assert reason in fails(ac, tmp_path, capsys)
 
 
 def test_ac_reads_signoff_dir(tmp_path, monkeypatch):
