@@ -201,7 +201,7 @@ def test_ac_peak_that_is_no_pole_pair_fails(name, tmp_path, capsys):
     assert "not a pole pair" in fails(ac, tmp_path, capsys)
 
 
-# a quarter turn leaves no real gain, and at q_p 1.2 the fit used to settle on two real poles
+# a quarter turn leaves no real gain, and at q_p 1.2 the fit drifts to two real poles
 @pytest.mark.parametrize("q_p, reason", [(1.2, "two real poles"), (4.0, "not a pole pair")])
 @pytest.mark.parametrize("turn", [1j, -1j])
 def test_ac_quarter_turn_fails(q_p, reason, turn, tmp_path, capsys):
