@@ -135,8 +135,8 @@ The first landed schematic was read device by device and simulated at the four l
    * - 22
      - Several mutations of measure/ pass the tests (stopband edges, fit limits, sweep and sign checks, start-up bounds, overshoot choice, power on uneven steps, untested predistortion cases).
      - Medium
-     - Not fixed yet.
-     - Listed in signoff/pending under measure_mutations.
+     - A known-answer case for each mutation: stopband bumps just inside and outside 150 MHz and 1 GHz, peaked responses that are no pole pair, a sweep from 1 MHz, a zero frequency, an inverted response, a time-weighted power on uneven steps, repeated time points in each transient measurement, final currents 0.499, 0.501, 1.999 and 2.001 times design, a later overshoot larger than the first, and every committed predistortion step held to its recorded figures. Two cases found faults in measure/ac.py, which were fixed (a fit on two real poles was accepted, and a zero response at the sweep start crashed). Dropping the sign check on the fit's starting gain changes no figure, because the fit reaches the negative gain from either start, so its case holds the rule that an inverted response reads the same.
+     - tests/test_measure.py and tests/test_model.py. Each mutation was applied to a scratch copy and caught, except the sign check above.
    * - 23
      - The design note and failure notes stated several things that were not so, and several figures named no run.
      - Low

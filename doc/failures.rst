@@ -141,3 +141,9 @@ Core probe missing on the extracted core
 
 Predistortion step replayed with the wrong correction
    After the joint correction was added, the committed second step ran through it and gave R = 7.194 kΩ where the step had drawn 7.233 kΩ with R and n corrected apart. No test ran the committed steps. Each case now names its correction, and a test holds every committed step to the R, n, R_in, f_p and q_p recorded for it.
+
+Pole fit accepted two real poles
+   A response turned by a quarter cycle was fitted as f_p 0.45 MHz or 26 MHz with q_p near 0.2 at 1.6 % error, under the 2 % limit, and the outcome changed from run to run because later rounds overflowed. The runaway check asked only for q_p above 0. The fit now refuses q_p of 0.5 or less, which is two real poles and no pair (tests/test_measure.py).
+
+Zero response at the sweep start crashed the pole fit
+   The start estimate of Q divided by the magnitude at the first point, and a traceback came out in place of an error line. The fit now refuses such a response with one error line.
