@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff crossings layout layout_plot rules
+.PHONY: all filter plot test pytest signoff crossings monte-carlo harmonics temperature layout layout_plot rules
 
 all: filter
 
@@ -42,3 +42,15 @@ signoff: layout
 # every bench at every corner and crossing, recorded in doc/results/crossings.md
 crossings:
 	$(PYTHON) doc/results/crossings.py
+
+# 200 mismatch samples of f_p, q_p and offset at tt, recorded in doc/results/monte_carlo.md
+monte-carlo: layout
+	$(PYTHON) doc/results/monte_carlo.py
+
+# HD3 and gain against tone amplitude and frequency at tt and slow_hot_low_r, in doc/results/harmonics.md
+harmonics: layout
+	$(PYTHON) doc/results/harmonics.py
+
+# f_p and q_p against temperature at 3.0, 3.3 and 3.6 V, recorded in doc/results/temperature.md
+temperature: layout
+	$(PYTHON) doc/results/temperature.py
