@@ -56,7 +56,7 @@ The architecture was read against the specification and the paper by independent
      - Matching, mirror poles and headroom did not close at 0.3 % per mirror level (a 62 MHz mirror pole, or a copy that no longer fits under X at slow_cold).
      - Medium
      - 0.4 % per level is enough at the predistorted point (q_p sigma near 3.5 %). Degeneration goes in the gain mirror only, and the 1:1 copies match by area.
-     - Row qp_sigma (50 samples at tt). The 200-run Monte Carlo is pending.
+     - Row qp_sigma (50 samples at tt, 2.26 %), and doc/results/monte_carlo.md (make monte-carlo, 200 samples at tt, q_p sigma 2.16 %, extracted core).
    * - 10
      - The DC current left at Z depends on the difference of the two halves' mirror ratios, about 20 mV sigma at N1, against a 6 mV stretch row.
      - Low
@@ -116,7 +116,7 @@ The first landed schematic was read device by device and simulated at the four l
      - f_p sat at 16.51 MHz at tt (ac testbench in the first landed sign-off run, schematic), off the centre of its window, with 0.69 % sigma under mismatch (as the review reported it).
      - Medium
      - The network is predistorted from the extracted core and corrected once in R and n together.
-     - Row fp_typ on the extracted core. The 200-sample Monte Carlo record is not built yet and stays in signoff/pending.
+     - Row fp_typ on the extracted core (16.58 MHz), and doc/results/monte_carlo.md (200 samples at tt, extracted core), where f_p averages 16.55 MHz with 0.64 % sigma and one sample of 200 (seed 170, 16.18 MHz) falls below 16.25 MHz.
    * - 19
      - The bias and start-up testbenches divided v(nref) by the tt resistance at every corner.
      - Low

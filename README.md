@@ -38,7 +38,7 @@ The figures below come from one `signoff run signoff/boxkey.toml` of the committ
 
 The core's own configuration, signoff/core.toml, passes DRC, LVS and the C-only extraction of the drawn core, and holds the core's input resistance R_i to the plan's 200 Ω to 300 Ω at tt, slow_cold and fast_cold.
 
-Every row of the specification and every row of the project's own is met at the five corners, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows are printed: HD3 is met, and the output offset sigma is missed (18.7 mV against 6 mV), as the plan expected, because the DC current left at Z follows the difference of the two mirror halves' ratios. signoff/pending lists what is still open: that stretch row, one listed test miss of the pole fit, the design target on R_i's tracking of the rppd resistors (missed after three recorded attempts), and any listed measurement case. The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends.
+Every row of the specification and every row of the project's own is met at the five corners, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows are printed: HD3 is met, and the output offset sigma is missed (18.7 mV against 6 mV), as the plan expected, because the DC current left at Z follows the difference of the two mirror halves' ratios. signoff/pending lists what is still open: that stretch row, one listed test miss of the pole fit, and the design target on R_i's tracking of the rppd resistors, missed after three recorded attempts. The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends.
 
 The model bench compares the Python pole model with the whole filter at each corner. The model's f_p lies within 0.05 % of the transistors and its q_p within 1.7 %. The output noise is an estimate from ngspice .noise. The datasheet, doc/datasheet.rst, gives the electrical characteristics with the response at every corner, f_p and q_p against temperature and supply, the q_p histogram of the 200-sample Monte Carlo, HD3 against amplitude and the noise density. The other crossings of the operating ranges are recorded in doc/results/crossings.md.
 
