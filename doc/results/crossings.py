@@ -2,9 +2,9 @@ import argparse
 import re
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+from runs import ROOT, RecordError, commit, rows_table
+
 CONFIG = "doc/results/crossings.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "slow_hot_low_r",
            "fast_hot_low_v", "sf", "fs", "fast_cold_high_r"]
@@ -14,10 +14,6 @@ BUFFER_FIGURES = ["vos_mv", "gain_db", "hd3_dbc", "cin_ff", "margin_mv"]
 MARGIN_TARGET_MV = 50.0
 RI_RATIO_SPREAD = 0.10
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-class RecordError(Exception):
-    pass
 
 
 # the margin bench probes devices by name, so it runs on the schematic
@@ -55,16 +51,6 @@ def pick(figures, names, where):
     if missing:
         raise RecordError(f"{where}: {', '.join(missing)} not printed")
     return [figures[name] for name in names]
-
-
-def rows_table(out):
-    table = out / "spec" / "table.md"
-    if not table.is_file():
-        raise RecordError(f"{table}: missing")
-    lines = [line for line in table.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 3:
-        raise RecordError(f"{table}: no rows")
-    return lines
 
 
 def values_table(out):
@@ -135,11 +121,6 @@ def buffer_table(out):
         values = pick(printed(out, "buffer", corner), BUFFER_FIGURES, f"buffer at {corner}")
         lines.append(f"| {corner} | " + " | ".join(f"{value:.3g}" for value in values) + " |")
     return lines
-
-
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
 
 
 def main(arguments=None):
