@@ -31,6 +31,7 @@ README_END = "<!-- end of generated results -->"
 
 # rows of the electrical characteristics: row, parameter, where it comes from
 ROWS = [
+    ("fp_typ", "Pole frequency f_p at tt", "extracted"),
     ("fp", "Pole frequency f_p", "extracted"),
     ("qp", "Pole Q", "extracted"),
     ("stopband", "Attenuation below DC gain, 150 MHz to 1 GHz", "extracted"),
@@ -78,12 +79,11 @@ def load_report(folder):
 
 
 def commit():
+    """HEAD, whose files the run's inputs were checked against."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise DatasheetError("git rev-parse failed")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    return head.stdout.strip()
 
 
 def values(folder):
@@ -138,7 +138,7 @@ def read_csv(name):
         return list(csv.DictReader(handle))
 
 
-def number(value, digits=3):
+def number(value, digits=4):
     if value == 0.0:
         return "0"
     magnitude = math.floor(math.log10(abs(value)))
@@ -159,7 +159,7 @@ def save(plot, name):
     plot.tight_layout()
     plot.savefig(PLOTS / name)
     plt.close(plot)
-    return f"doc/datasheet/{name}"
+    return f"datasheet/{name}"
 
 
 def plot_response():
@@ -249,7 +249,7 @@ def characteristics(table, limit_text, abouts):
             raise DatasheetError(f"row {name} is not in the last run")
         entries = table[name]
         numbers = [value for value, _ in entries.values()]
-        unit = next(iter(entries.values()))[1]
+        unit = {"us": "µs"}.get(next(iter(entries.values()))[1], next(iter(entries.values()))[1])
         if name == "qp_sigma":
             numbers = [100 * value for value in numbers]
             unit = "%"
@@ -285,11 +285,12 @@ def source_resistance(tt):
 
 
 def monte_carlo(rows):
+    if not rows:
+        raise DatasheetError("monte_carlo.csv holds no samples")
     q = np.array([float(row["qp"]) for row in rows])
     f = np.array([float(row["fp_mhz"]) for row in rows])
     offset = np.array([float(row["vos_mv"]) for row in rows])
-    inside = (f >= 16.25) & (f <= 16.91) & (q >= 3.4) & (q <= 4.8) & (np.abs(offset) <= 20)
-    return q, f, offset, inside
+    return q, f, offset
 
 
 def write(options):
@@ -310,17 +311,17 @@ def write(options):
     harmonics = read_csv("harmonics.csv")
     temperature = read_csv("temperature.csv")
     samples = read_csv("monte_carlo.csv")
-    q_samples, f_samples, offset_samples, inside = monte_carlo(samples)
+    q_samples, f_samples, offset_samples = monte_carlo(samples)
 
     plots = {
-        "response": plot_response(),
-        "temperature": plot_temperature(temperature),
-        "histogram": plot_histogram(q_samples),
-        "harmonics": plot_harmonics(harmonics),
-        "noise": plot_noise(),
+        "response_plot": plot_response(),
+        "temperature_plot": plot_temperature(temperature),
+        "histogram_plot": plot_histogram(q_samples),
+        "harmonics_plot": plot_harmonics(harmonics),
+        "noise_plot": plot_noise(),
     }
 
-    run = (f"signoff run signoff/boxkey.toml and signoff/core.toml at commit {revision}, verdict "
+    run = (f"signoff run signoff/boxkey.toml and signoff/core.toml on the design of commit {revision}, verdict "
            f"{report['verdict']}")
     characteristic_rows = characteristics(table, limit_text, abouts)
     ri = core_table["ri"]
@@ -352,7 +353,12 @@ def write(options):
             amplitude_rows.append([row["amplitude_vpp"], f"{float(row['hd3_dbc']):.1f}",
                                    f"{float(other[0]['hd3_dbc']):.1f}" if other else "not run"])
 
-    failing = [row["seed"] for row, good in zip(samples, inside) if not good]
+    f_good = (f_samples >= 16.25) & (f_samples <= 16.91)
+    q_good = (q_samples >= 3.4) & (q_samples <= 4.8)
+
+    def seeds(mask):
+        chosen = [row["seed"] for row, bad in zip(samples, mask) if bad]
+        return ", ".join(chosen) if chosen else "none"
     text = TEMPLATE.format(
         run=run,
         commit=revision,
@@ -364,14 +370,16 @@ def write(options):
                          ["Corner", "Model f_p (MHz)", "ac f_p (MHz)", "f_p error", "Model q_p", "ac q_p", "q_p error"],
                          model_rows),
         source=list_table("Source resistance at IN (model, from the model bench's figures at tt)",
-                          ["Source resistance", "f_p (MHz)", "q_p", "DC gain change"], source_resistance(tt)),
+                          ["Source resistance", "f_p (MHz)", "q_p", "DC gain change (dB)"], source_resistance(tt)),
         harmonics=list_table("HD3 at OUT against amplitude at IN, 2 MHz (doc/results/harmonics.md, extracted core)",
                              ["Amplitude (Vpp)", "HD3 at tt (dBc)", "HD3 at slow_hot_low_r (dBc)"], amplitude_rows),
         samples=len(samples),
         q_mean=q_samples.mean(), q_sigma=100 * q_samples.std(ddof=1) / q_samples.mean(),
         f_mean=f_samples.mean(), f_sigma=100 * f_samples.std(ddof=1) / f_samples.mean(),
         offset_sigma=offset_samples.std(ddof=1),
-        yield_pct=100 * inside.mean(), failing=", ".join(failing) if failing else "none",
+        f_inside=f"{int(f_good.sum())} of {len(samples)}", f_failing=seeds(~f_good),
+        q_inside=f"{int(q_good.sum())} of {len(samples)}", q_failing=seeds(~q_good),
+        offset_outside=f"{int((np.abs(offset_samples) > 20).sum())} of {len(samples)}",
         area=table_area(),
         rin=tt["rin_kohm"], ri=tt["ri_ohm"],
         offset_low=min(value for value, _ in table["offset_systematic"].values()),
@@ -503,34 +511,34 @@ The model takes this corner's drawn network from its admittances, and the convey
 Typical curves
 --------------
 
-.. figure:: {response}
+.. figure:: {response_plot}
 
    Response from IN to OUT at the five corners (ac testbench, extracted core).
 
-.. figure:: {temperature}
+.. figure:: {temperature_plot}
 
    f_p and q_p against temperature at 3.0 V, 3.3 V and 3.6 V, tt devices and passives (doc/results/temperature.md, extracted core).
 
-.. figure:: {histogram}
+.. figure:: {histogram_plot}
 
    q_p over {samples} mismatch samples at tt, with the limits 3.4 and 4.8 (doc/results/monte_carlo.md, extracted core).
 
-.. figure:: {harmonics}
+.. figure:: {harmonics_plot}
 
    HD3 at OUT against the amplitude at IN at 2 MHz, at tt and at slow_hot_low_r, the corner with the highest HD3 (doc/results/harmonics.md, extracted core).
 
-.. figure:: {noise}
+.. figure:: {noise_plot}
 
    Output noise density at the five corners, estimated with .noise (model bench's noise testbench, extracted core).
 
-.. figure:: ../layout_core.png
+.. figure:: layout_core.png
 
    The drawn core, conveyor and gain mirror (layout/core.py).
 
 Mismatch
 --------
 
-Over {samples} mismatch samples at tt, f_p averages {f_mean:.3f} MHz with {f_sigma:.2f} % sigma, q_p averages {q_mean:.3f} with {q_sigma:.2f} % sigma, and the output offset has {offset_sigma:.1f} mV sigma. {yield_pct:.1f} % of the samples meet f_p 16.25 MHz to 16.91 MHz, q_p 3.4 to 4.8 and the ±20 mV offset together, and the failing seeds are {failing} (doc/results/monte_carlo.md).
+Over {samples} mismatch samples at tt, f_p averages {f_mean:.3f} MHz with {f_sigma:.2f} % sigma and q_p averages {q_mean:.3f} with {q_sigma:.2f} % sigma (doc/results/monte_carlo.md, extracted core). {f_inside} of the samples lie inside the typical window of f_p, 16.25 MHz to 16.91 MHz (failing seeds: {f_failing}), and {q_inside} inside q_p 3.4 to 4.8 (failing seeds: {q_failing}). The output offset has {offset_sigma:.1f} mV sigma, so {offset_outside} of the samples sit more than 20 mV from VCM.
 
 {harmonics}
 Application notes

@@ -16,7 +16,7 @@ The architecture was read against the specification and the paper by independent
      - The conveyor's lag was taken at f_p. After predistortion 1/(2 pi R C) sits near 22.5 MHz, where a 1.68 ns delay is 13.6 degrees rather than 10, and (3_LP) then predicts f_p 5.4 % high (8.9 % at slow_hot).
      - High
      - The lag enters as a group delay tau from the phase slope of I_Z/I_X, and phi = tau/(R C) is formed for the drawn R and C. A second known-answer case holds the delay (16.34 MHz at R = 7.85 kohm, n = 1).
-     - tests/test_model.py (both known-answer cases), and row model_fp at the five corners, where the model bench forms the lag from this corner's fitted delay and pole and the drawn R and C (0.043 % or less, signoff run signoff/boxkey.toml).
+     - tests/test_model.py (both known-answer cases), and row model_fp at the five corners, where the model bench forms the lag from this corner's fitted delay and pole and the drawn R and C (0.054 % or less, signoff run signoff/boxkey.toml).
    * - 2
      - Absolute phase ceilings let f_p and q_p leave their windows when the lag moves between corners (11.3 MHz, q_p 4.84, 22.2 MHz in three worked cases).
      - High
@@ -126,7 +126,7 @@ The first landed schematic was read device by device and simulated at the four l
      - A group delay alone predicts q_p 8 % high where a single pole of the same delay matches the transistors.
      - Medium
      - The lag is a single pole and a delay, fitted to the magnitude and phase of alpha_I(f) up to three times 1/(2 pi R C) at each corner (rms residue 1e-4 or less, where a delay alone leaves 5e-3). The model also takes Z_X = R_i + s L_i, the conductance at Z and the node admittances.
-     - tests/test_model_bench.py (lag fit known answers), rows model_fp and model_qp (stretch, 1.7 % or less at the five corners, signoff run signoff/boxkey.toml).
+     - tests/test_model_bench.py (lag fit known answers), rows model_fp and model_qp (stretch, 1.04 % or less at the five corners, signoff run signoff/boxkey.toml).
    * - 21
      - correct_r moved R for f_p alone, and the n correction then pulled the network model's f_p off again by about the 0.43 % that the design landed low.
      - Medium

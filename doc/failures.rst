@@ -147,3 +147,6 @@ Pole fit accepted two real poles
 
 Zero response at the sweep start crashed the pole fit
    The start estimate of Q divided by the magnitude at the first point, and a traceback came out in place of an error line. The fit now refuses such a response with one error line.
+
+Model bench without the source resistance
+   The first model bench loaded X with R_in alone and read q_p 1.4 % to 1.7 % below the ac testbench at every corner. That testbench drives IN through 500 Ω, which lies in series with R_in at X and raises q_p by about 0.6 %. The bench now reads the source resistor from the ac testbench, and the model reads q_p 0.8 % to 1.0 % low.

@@ -26,6 +26,18 @@ class BenchError(Exception):
     pass
 
 
+def source_resistance(deck):
+    """The source resistor rs of a filter testbench, which loads X in series with R_in."""
+    for line in Path(deck).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() == "rs":
+            try:
+                return float(words[3])
+            except ValueError:
+                raise BenchError(f"{deck}: source resistor value {words[3]!r} is not a plain number") from None
+    raise BenchError(f"{deck}: no source resistor rs")
+
+
 def error_pct(model, simulated):
     """100*abs(model - simulated)/simulated, unsigned so that a low model fails too."""
     if simulated <= 0.0:
@@ -174,7 +186,7 @@ def ground(frequency, matrix, node, f_at):
     return value.real, value.imag / (2.0 * math.pi * f_at)
 
 
-def model_pole(drawn, core_frequency, alpha, zx, yz, net_frequency, matrix):
+def model_pole(drawn, r_source, core_frequency, alpha, zx, yz, net_frequency, matrix):
     """The network's pole from this corner's drawn network and conveyor.
 
     The node admittances depend on frequency (the buffer's input turns
@@ -193,7 +205,7 @@ def model_pole(drawn, core_frequency, alpha, zx, yz, net_frequency, matrix):
         design = Design(
             r=drawn["r"], c=drawn["c"], m=drawn["m"], n=drawn["n"], r_i=r_i, l_i=l_i,
             c_o=output.imag / (2.0 * math.pi * f_estimate) + c_z, g_o=output.real + g_z,
-            alpha=alpha_dc, tau=tau, tau_pole=tau_pole, r_load=drawn["r_in"],
+            alpha=alpha_dc, tau=tau, tau_pole=tau_pole, r_load=r_source + drawn["r_in"],
             c_x=c_x, g_x=g_x, c_n1=c_n1, g_n1=g_n1)
         f_p, q_p = network.pole(design)
         settled = abs(f_p / f_estimate - 1.0) < 1e-4
@@ -220,7 +232,8 @@ def measure(environment):
     if not np.array_equal(core["frequency"], output["frequency"]):
         raise BenchError("the core testbench's two sweeps differ")
 
-    design, f_model, q_model, residue = model_pole(drawn, core["frequency"], core["alpha"], core["zx"],
+    r_source = source_resistance(ROOT / "benches" / "ac.sp")
+    design, f_model, q_model, residue = model_pole(drawn, r_source, core["frequency"], core["alpha"], core["zx"],
                                                    output["yz"], net_frequency, matrix)
 
     filter_folder, _ = simulate("ac", "benches/ac.sp", environment)
@@ -250,7 +263,8 @@ def measure(environment):
         "n": design.n,
         "c_pf": design.c * 1e12,
         "m": design.m,
-        "rin_kohm": design.r_load / 1e3,
+        "rin_kohm": drawn["r_in"] / 1e3,
+        "rs_ohm": r_source,
         "cx_ff": design.c_x * 1e15,
         "cn1_ff": design.c_n1 * 1e15,
         "gn1_us": design.g_n1 * 1e6,

@@ -214,6 +214,24 @@ def test_node_conductances_move_q_the_right_way():
 
 def test_measured_tt_design_lands_on_the_filter():
     # figures of the model bench at tt (extracted core), against 16.578 MHz and 4.073 from the ac testbench
-    f_p, q_p = network.pole(measured_design(c_o=48.185e-15, g_o=0.5544e-6, g_n1=-0.4859e-6))
+    f_p, q_p = network.pole(measured_design(c_o=48.185e-15, g_o=0.5544e-6, g_n1=-0.4859e-6, r_load=500.0 + 12.8e3))
     assert f_p == pytest.approx(16.578e6, rel=2e-3)
-    assert q_p == pytest.approx(4.073, rel=0.03)
+    assert q_p == pytest.approx(4.073, rel=0.015)
+
+
+def test_source_resistance_loads_x():
+    # the 500 ohm source is in series with r_in, and leaving it out reads q_p 0.6 % lower
+    _, q_with = network.pole(measured_design(r_load=500.0 + 12.8e3))
+    _, q_without = network.pole(measured_design(r_load=12.8e3))
+    assert q_with > q_without * 1.004
+
+
+def test_source_resistor_of_the_ac_testbench(tmp_path):
+    assert bench.source_resistance(bench.ROOT / "benches" / "ac.sp") == 500.0
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nrs src in 0.5k\n")
+    with pytest.raises(bench.BenchError):
+        bench.source_resistance(deck)
+    deck.write_text("title\nrsource src in 500\n")
+    with pytest.raises(bench.BenchError):
+        bench.source_resistance(deck)
