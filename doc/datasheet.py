@@ -12,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,6 +226,8 @@ def plot_noise():
         axes.loglog(data["frequency"], 1e9 * data["onoise_spectrum"], label=corner, linewidth=1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/√Hz)")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.legend(fontsize=7)
     return save(plot, "noise_density.png")
 
