@@ -100,13 +100,14 @@ def values(folder):
 
 
 def limits(folder):
-    """{about: limit} from spec/table.md."""
+    """{about: (limit, status)} from spec/table.md, the status without signoff's netlist words."""
     path = folder / "spec" / "table.md"
     result = {}
     for line in path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) >= 8:
-            result[cells[0]] = cells[1]
+            status = re.sub(r" on the (schematic|layout)", "", cells[7])
+            result[cells[0]] = (cells[1], status)
     return result
 
 
@@ -265,10 +266,12 @@ def characteristics(table, limit_text, abouts):
             low, high = number(min(numbers)), number(max(numbers))
         else:
             low = high = ""
-        limit = limit_text.get(abouts[name], "")
+        if abouts[name] not in limit_text:
+            raise DatasheetError(f"row {name} is not in the last run's table")
+        limit, status = limit_text[abouts[name]]
         if name == "qp_sigma":
             limit = "at most 5 %"
-        rows.append([parameter, low, number(typical), high, unit, limit, source])
+        rows.append([parameter, low, number(typical), high, unit, limit, source, status])
     return rows
 
 
@@ -303,6 +306,8 @@ def write(options):
     table = values(RUN)
     core_table = values(CORE_RUN)
     limit_text = limits(RUN)
+    core_limits = limits(CORE_RUN)
+    core_abouts = dict(re.findall(r'name = "(\w+)"\nabout = "([^"]+)"', (ROOT / "signoff/core.toml").read_text()))
     abouts = {}
     for config in ("signoff/boxkey.toml", "signoff/boxkey.limits.toml"):
         text = (ROOT / config).read_text()
@@ -330,7 +335,7 @@ def write(options):
     ri = core_table["ri"]
     characteristic_rows.insert(0, ["Input resistance at X, R_i", number(min(v for v, _ in ri.values())),
                                    number(ri["tt"][0]), number(max(v for v, _ in ri.values())), "Ω",
-                                   "200 Ω to 300 Ω (plan)", "extracted"])
+                                   "200 Ω to 300 Ω (plan)", "extracted", core_limits[core_abouts["ri"]][1]])
     noise = [models[corner]["noise_uvrms"] for corner in CORNERS]
     density_1m = [models[corner]["noise_1mhz_nv"] for corner in CORNERS]
     density_fp = [models[corner]["noise_fp_nv"] for corner in CORNERS]
@@ -341,7 +346,7 @@ def write(options):
             ("Output noise density at f_p (.noise estimate)", density_fp, "nV/√Hz"),
             ("Dynamic range for 0.5 Vpp (.noise estimate)", dynamic, "dB")):
         characteristic_rows.append([parameter, number(min(series)), number(series[0]), number(max(series)), unit,
-                                    "none", "extracted"])
+                                    "none", "extracted", "reported"])
 
     model_rows = [[corner, f"{models[corner]['model_fp_mhz']:.3f}", f"{models[corner]['sim_fp_mhz']:.3f}",
                    f"{models[corner]['fp_err_pct']:.3f} %", f"{models[corner]['model_qp']:.3f}",
@@ -367,8 +372,8 @@ def write(options):
         commit=revision,
         characteristics=list_table(
             f"Electrical characteristics over the five corners ({run})",
-            ["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "From"], characteristic_rows,
-            widths=[30, 9, 9, 9, 8, 20, 10]),
+            ["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "From", "Status"], characteristic_rows,
+            widths=[28, 8, 8, 8, 7, 18, 9, 14]),
         model=list_table(f"Model against the ac testbench (model bench, {run})",
                          ["Corner", "Model f_p (MHz)", "ac f_p (MHz)", "f_p error", "Model q_p", "ac q_p", "q_p error"],
                          model_rows),
@@ -408,7 +413,7 @@ def readme(rows, run):
     text = path.read_text()
     if README_START not in text or README_END not in text:
         raise DatasheetError("README.md has no generated results block")
-    header = "| Parameter | Min | Typ (tt) | Max | Unit | Limit | From |\n|---|---|---|---|---|---|---|\n"
+    header = "| Parameter | Min | Typ (tt) | Max | Unit | Limit | From | Status |\n|---|---|---|---|---|---|---|---|\n"
     body = "".join("| " + " | ".join(cell if cell else " " for cell in row) + " |\n" for row in rows)
     block = f"{README_START}\nFrom {run}, as in doc/datasheet.rst.\n\n{header}{body}{README_END}"
     start, end = text.index(README_START), text.index(README_END) + len(README_END)
