@@ -23,6 +23,10 @@ vreplica nreplica 0 0.06
 xrreplica nreplica 0 0 rppd w=4u l=4.3u b=0
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
 * idle currents from a transient, because a failed operating point would pass silently.
 * the x stage current is read across the pmos copy diode's degeneration resistor, with a
 * replica of that resistor giving this corner's resistance, so it holds for the drawn core too.
@@ -49,9 +53,6 @@ let zx_re = real(zx)
 let zx_mag = abs(zx)
 * lag against the dc sign of alpha_i, which is negative
 let lag = 180/pi*cph(-alpha)
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
 wrdata core_ac.txt alpha zx
 meas ac alpha_at_1m find alpha_re at=1meg
 meas ac zx_at_1m find zx_re at=1meg
