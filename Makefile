@@ -18,12 +18,18 @@ plot:
 	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
 
 # build/layout/core.gds, from the kit's PCells
+# the kit's pcell loader writes a fixed file name under TMPDIR, so builds running side by side
+# (the planted faults) each get their own
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds
+	@mkdir -p build/layout
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # doc/layout_core.png, the floorplan with every matched row lettered
 layout_plot:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png
+	@mkdir -p build/layout
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # LU.b and the wide-metal spacings on the drawn core (make layout draws it)
 rules: layout

@@ -150,3 +150,6 @@ Zero response at the sweep start crashed the pole fit
 
 Model bench without the source resistance
    The first model bench loaded X with R_in alone and read q_p 1.4 % to 1.7 % below the ac testbench at every corner. That testbench drives IN through 500 Ω, which lies in series with R_in at X and raises q_p by about 0.6 %. The bench now reads the source resistor from the ac testbench, and the model reads q_p 0.8 % to 1.0 % low.
+
+Fault build lost to a shared temporary file
+   With the gain-mirror fault planted twice, signoff rebuilt the two patched layouts side by side, and one build stopped because the kit's PCell loader writes and removes a fixed file under the temporary folder (bondpad_code_pre.py), which the other build had just removed (CI on a fresh clone). `make layout` now gives each run its own temporary folder.
