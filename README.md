@@ -64,7 +64,7 @@ The core's own configuration, signoff/core.toml, passes DRC, LVS and the C-only 
 
 Every row of the specification and every row of the project's own is met at the five corners, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows are printed: HD3 is met, and the output offset sigma is missed (18.7 mV against 6 mV), as the plan expected, because the DC current left at Z follows the difference of the two mirror halves' ratios. signoff/pending lists what is still open: that stretch row, one listed test miss of the pole fit, and the design target on R_i's tracking of the rppd resistors, missed after three recorded attempts. The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends.
 
-The model bench compares the Python pole model with the whole filter at each corner. The model's f_p lies within 0.06 % of the transistors and its q_p within 1.1 %. The output noise is an estimate from ngspice .noise. The datasheet, doc/datasheet.rst, gives the electrical characteristics with the response at every corner, f_p and q_p against temperature and supply, the q_p histogram of the 200-sample Monte Carlo, HD3 against amplitude and the noise density. The other crossings of the operating ranges are recorded in doc/results/crossings.md.
+The model bench compares the Python pole model with the whole filter at each corner. In the same run the model's f_p lies within 0.06 % of the transistors and its q_p within 1.1 % (model bench, extracted core). The output noise is an estimate from ngspice .noise. The datasheet, doc/datasheet.rst, gives the electrical characteristics with the response at every corner, f_p and q_p against temperature and supply, the q_p histogram of the 200-sample Monte Carlo, HD3 against amplitude and the noise density. The other crossings of the operating ranges are recorded in doc/results/crossings.md.
 
 Boxkey has no logic. Its start-up is analog and is shown by the start-up testbench, so the project has no logic testbench and no OpenROAD flow.
 
