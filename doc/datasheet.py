@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -19,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.common import read_wrdata  # noqa: E402
-from model import network  # noqa: E402
+from model import bench, network  # noqa: E402
 from model.equations import Design  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "boxkey"
@@ -112,13 +113,22 @@ def limits(folder):
 
 
 def printed(path):
-    result = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            result[match.group(1)] = float(match.group(2))
+    try:
+        result = bench.figures(path.read_text())
+    except bench.BenchError as error:
+        raise DatasheetError(f"{path.relative_to(ROOT)}: {error}") from None
     if not result:
         raise DatasheetError(f"{path.relative_to(ROOT)} holds no figures")
+    return result
+
+
+def abouts(*configs):
+    """{row: about} of the [[spec]] rows of the configurations."""
+    result = {}
+    for config in configs:
+        with (ROOT / config).open("rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                result[row["name"]] = row["about"]
     return result
 
 
@@ -299,7 +309,7 @@ def monte_carlo(rows):
     return q, f, offset
 
 
-def write(options):
+def write():
     report = load_report(RUN)
     load_report(CORE_RUN)
     revision = commit()
@@ -307,12 +317,8 @@ def write(options):
     core_table = values(CORE_RUN)
     limit_text = limits(RUN)
     core_limits = limits(CORE_RUN)
-    core_abouts = dict(re.findall(r'name = "(\w+)"\nabout = "([^"]+)"', (ROOT / "signoff/core.toml").read_text()))
-    abouts = {}
-    for config in ("signoff/boxkey.toml", "signoff/boxkey.limits.toml"):
-        text = (ROOT / config).read_text()
-        for match in re.finditer(r'name = "(\w+)"\nabout = "([^"]+)"', text):
-            abouts[match.group(1)] = match.group(2)
+    core_abouts = abouts("signoff/core.toml")
+    boxkey_abouts = abouts("signoff/boxkey.toml", "signoff/boxkey.limits.toml")
     models = model_figures()
     tt = models["tt"]
 
@@ -331,7 +337,7 @@ def write(options):
 
     run = (f"signoff run signoff/boxkey.toml and signoff/core.toml on the design of commit {revision}, verdict "
            f"{report['verdict']}")
-    characteristic_rows = characteristics(table, limit_text, abouts)
+    characteristic_rows = characteristics(table, limit_text, boxkey_abouts)
     ri = core_table["ri"]
     characteristic_rows.insert(0, ["Input resistance at X, R_i", number(min(v for v, _ in ri.values())),
                                    number(ri["tt"][0]), number(max(v for v, _ in ri.values())), "Ω",
@@ -574,7 +580,7 @@ def main(arguments=None):
             load_report(RUN)
             load_report(CORE_RUN)
             return 0
-        write(options)
+        write()
     except (DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
