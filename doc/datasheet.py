@@ -59,12 +59,23 @@ def digest(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def stale_inputs(report):
-    """Inputs of the run whose committed files have changed since."""
+# signoff's report lists the decks and cells only, not what the model bench and the post scripts run
+COMMAND_SOURCES = ["model", "measure", "benches", "layout"]
+
+
+def stale_inputs(report, written):
+    """Inputs of the run whose files have changed since, and sources edited after it."""
     changed = []
     for name, recorded in report["inputs"].items():
         path = ROOT / name
         if not path.is_file() or digest(path) != recorded:
+            changed.append(name)
+    listed = subprocess.run(["git", "ls-files", *COMMAND_SOURCES], cwd=ROOT, capture_output=True, text=True)
+    if listed.returncode != 0 or not listed.stdout.strip():
+        raise DatasheetError("git cannot list the model bench's sources")
+    for name in listed.stdout.split():
+        path = ROOT / name
+        if path.is_file() and path.stat().st_mtime > written:
             changed.append(name)
     return changed
 
@@ -74,7 +85,7 @@ def load_report(folder):
     if not path.is_file():
         raise DatasheetError(f"{path.relative_to(ROOT)} is missing, run make signoff first")
     report = json.loads(path.read_text())
-    changed = stale_inputs(report)
+    changed = stale_inputs(report, path.stat().st_mtime)
     if changed:
         raise DatasheetError(f"the last run of {folder.name} predates {', '.join(changed[:3])}, run make signoff again")
     return report
