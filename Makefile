@@ -3,17 +3,22 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff crossings monte-carlo harmonics temperature datasheet layout layout_plot rules
+.PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature datasheet layout layout_plot rules
 
 all: filter
 
+# the python packages, installed only when one is missing, so a fresh clone needs no other step
+setup:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # the filter at the typical corner
-filter:
+filter: setup layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt --samples 0
 
 # doc/response_tt.png, from the ac testbench at tt
-plot:
+plot: setup layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
 
@@ -32,36 +37,36 @@ layout_plot:
 	status=$$?; rm -rf $$scratch; exit $$status
 
 # LU.b and the wide-metal spacings on the drawn core (make layout draws it)
-rules: layout
+rules: setup layout
 	$(PYTHON) layout/rules.py build/layout/core.gds core
 
 test: pytest rules signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # the open list is printed even when sign-off fails
-signoff: layout
+signoff: setup layout
 	@status=0; for config in signoff/core.toml $(CONFIG); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo; echo "signoff/pending, the open items:"; cat signoff/pending; exit $$status
 
 # every bench at every corner and crossing, recorded in doc/results/crossings.md
-crossings:
+crossings: setup layout
 	$(PYTHON) doc/results/crossings.py
 
 # 200 mismatch samples of f_p, q_p and offset at tt, recorded in doc/results/monte_carlo.md
-monte-carlo: layout
+monte-carlo: setup layout
 	$(PYTHON) doc/results/monte_carlo.py
 
 # HD3 and gain against tone amplitude and frequency at tt and slow_hot_low_r, in doc/results/harmonics.md
-harmonics: layout
+harmonics: setup layout
 	$(PYTHON) doc/results/harmonics.py
 
 # f_p and q_p against temperature at 3.0, 3.3 and 3.6 V, recorded in doc/results/temperature.md
-temperature: layout
+temperature: setup layout
 	$(PYTHON) doc/results/temperature.py
 
 # doc/datasheet.rst, its plots and the readme's results, from the last sign-off run and the records
-datasheet:
+datasheet: setup
 	$(PYTHON) doc/datasheet.py --check || $(MAKE) signoff
 	$(PYTHON) doc/datasheet.py

@@ -27,12 +27,16 @@ option numdgt=10
 tran 5n 26u 0 20n uic
 let rref = -0.13/i(vreplica)[length(time)-1]
 let iref = v(xdut.xbias.nref)/rref
-wrdata startup_1us.txt iref
+let vsupply = v(vdd1)
+let vout = v(out)
+wrdata startup_1us.txt iref vsupply vout
 alterparam tramp=100u
 reset
 tran 20n 125u 0 50n uic
 let rref = -0.13/i(vreplica)[length(time)-1]
 let iref = v(xdut.xbias.nref)/rref
-wrdata startup_100us.txt iref
+let vsupply = v(vdd1)
+let vout = v(out)
+wrdata startup_100us.txt iref vsupply vout
 .endc
 .end

@@ -541,18 +541,28 @@ def test_step_missing_file_fails(tmp_path, capsys):
 # startup
 
 DESIGN_CURRENT = 10e-6
+SUPPLY = 3.3
+REACH = 3.0
 
 
 def settling_trace(ramp, delay_after_ramp, time_constant, end_after_ramp=25e-6, final=DESIGN_CURRENT,
-                   glitch=None):
+                   glitch=None, supply=SUPPLY, out_step=0.1, out_time_constant=2e-6):
+    # the ramp's end is a time point, as at the breakpoint of the bench's pwl source
     time = np.sort(np.concatenate([uneven_time(ramp + end_after_ramp, 2e-9, 50e-9),
-                                   np.linspace(0.0, ramp + end_after_ramp, 2001)]))
+                                   np.linspace(0.0, ramp + end_after_ramp, 2001), [ramp]]))
     time = np.unique(time)
     start = ramp + delay_after_ramp
     iref = np.where(time > start, final * (1.0 - np.exp(-(time - start) / time_constant)), 0.0)
     if glitch is not None:
         iref = iref + np.where(np.abs(time - glitch) < 50e-9, 0.1 * final, 0.0)
-    return {"time": time, "iref": iref}
+    vsupply = supply * np.minimum(time / ramp, 1.0)
+    vout = supply / 2 + out_step * np.exp(-np.maximum(time - ramp, 0.0) / out_time_constant)
+    return {"time": time, "iref": iref, "vsupply": vsupply, "vout": vout}
+
+
+def reached(ramp, supply=SUPPLY):
+    """Time after the end of the ramp at which the supply passed REACH."""
+    return ramp * (1.0 - REACH / supply)
 
 
 def settled_after(delay_after_ramp, time_constant):
@@ -563,21 +573,33 @@ def settled_after(delay_after_ramp, time_constant):
 def test_startup_takes_worse_run(worse_first, tmp_path, capsys):
     slow, fast = (0.3e-6, 1.0e-6), (0.2e-6, 0.4e-6)
     first, second = (slow, fast) if worse_first else (fast, slow)
-    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, *first))
-    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, *second))
-    values = measured(startup, tmp_path, capsys, "--ramps", "1e-6,100e-6", "--design", "10e-6")
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, *first, supply=REACH))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, *second, supply=REACH))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
     assert values["t_start_us"] == pytest.approx(1e6 * settled_after(*slow), rel=2e-3)
+
+
+def test_startup_counts_from_supply_reaching_its_level(tmp_path, capsys):
+    # the 100 us ramp passes 3.0 V 9.09 us before it ends at 3.3 V, and exactly at its end at 3.0 V
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(1e6 * (settled_after(0.2e-6, 0.4e-6) + 9.0909e-6), rel=1e-3)
+    for name, ramp in (("startup_1us.txt", 1e-6), ("startup_100us.txt", 100e-6)):
+        write_wrdata(tmp_path / name, settling_trace(ramp, 0.2e-6, 0.4e-6, supply=REACH))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_start_us"] == pytest.approx(1e6 * settled_after(0.2e-6, 0.4e-6), rel=2e-3)
 
 
 def test_startup_counts_from_last_entry(tmp_path, capsys):
     write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, glitch=7e-6))
-    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6, supply=REACH))
     values = measured(startup, tmp_path, capsys, "--design", "10e-6")
-    assert values["t_start_us"] == pytest.approx(6.0 + 0.05, abs=0.02)
+    assert values["t_start_us"] == pytest.approx(6.0 + 0.05 + 1e6 * reached(1e-6), abs=0.02)
 
 
-def test_startup_settled_before_ramp_end_counts_zero(tmp_path, capsys):
-    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+def test_startup_settled_before_supply_level_counts_zero(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, supply=REACH))
     write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, -60e-6, 1e-6))
     values = measured(startup, tmp_path, capsys, "--design", "10e-6")
     assert values["t_start_us"] == pytest.approx(1e6 * settled_after(0.2e-6, 0.4e-6), rel=2e-3)
@@ -586,8 +608,9 @@ def test_startup_settled_before_ramp_end_counts_zero(tmp_path, capsys):
 @pytest.mark.parametrize("final", [1e-9, 30e-6, -10e-6])
 @pytest.mark.parametrize("dead_first", [True, False])
 def test_startup_dead_bias_reports_run_length(final, dead_first, tmp_path, capsys):
-    dead = settling_trace(1e-6 if dead_first else 100e-6, 0.2e-6, 0.4e-6, end_after_ramp=24e-6, final=final)
-    alive = settling_trace(100e-6 if dead_first else 1e-6, 0.2e-6, 0.4e-6)
+    dead = settling_trace(1e-6 if dead_first else 100e-6, 0.2e-6, 0.4e-6, end_after_ramp=24e-6, final=final,
+                          supply=REACH)
+    alive = settling_trace(100e-6 if dead_first else 1e-6, 0.2e-6, 0.4e-6, supply=REACH)
     files = ("startup_1us.txt", "startup_100us.txt") if dead_first else ("startup_100us.txt", "startup_1us.txt")
     write_wrdata(tmp_path / files[0], dead)
     write_wrdata(tmp_path / files[1], alive)
@@ -601,8 +624,8 @@ def test_startup_final_current_bounds(ratio, started, file, tmp_path, capsys):
     ramps = {"startup_1us.txt": 1e-6, "startup_100us.txt": 100e-6}
     other = "startup_100us.txt" if file == "startup_1us.txt" else "startup_1us.txt"
     write_wrdata(tmp_path / file, settling_trace(ramps[file], 0.3e-6, 1.0e-6, end_after_ramp=24e-6,
-                                                 final=ratio * DESIGN_CURRENT))
-    write_wrdata(tmp_path / other, settling_trace(ramps[other], 0.2e-6, 0.4e-6))
+                                                 final=ratio * DESIGN_CURRENT, supply=REACH))
+    write_wrdata(tmp_path / other, settling_trace(ramps[other], 0.2e-6, 0.4e-6, supply=REACH))
     values = measured(startup, tmp_path, capsys, "--design", "10e-6")
     expected = 1e6 * settled_after(0.3e-6, 1.0e-6) if started else 24.0
     assert values["t_start_us"] == pytest.approx(expected, rel=2e-3)
@@ -613,11 +636,38 @@ def test_startup_repeated_time_points(tmp_path, capsys):
     # and both ends of that step are written twice
     time = np.concatenate([np.linspace(0.0, 3e-6, 301), [3.2e-6], np.linspace(3.3e-6, 26e-6, 228)])
     iref = np.concatenate([np.linspace(0.0, 0.95, 301), [0.99], np.full(228, 1.0)]) * DESIGN_CURRENT
-    trace = with_repeats({"time": time, "iref": iref}, np.array([300, 301]), {"iref": -0.02 * DESIGN_CURRENT})
+    vsupply = REACH * np.minimum(time / 1e-6, 1.0)
+    vout = np.full(time.size, REACH / 2)
+    trace = with_repeats({"time": time, "iref": iref, "vsupply": vsupply, "vout": vout}, np.array([300, 301]),
+                         {"iref": -0.02 * DESIGN_CURRENT})
     write_wrdata(tmp_path / "startup_1us.txt", trace)
-    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6, supply=REACH))
     values = measured(startup, tmp_path, capsys, "--design", "10e-6")
     assert values["t_start_us"] == pytest.approx(3.15 - 1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_startup_output_settling(slow_first, step, tmp_path, capsys):
+    # 100 mV decaying with 2 us and 3 us is within 1 mV of its end after about 9.2 us and 13.7 us
+    slow, fast = 3e-6, 2e-6
+    first, second = (slow, fast) if slow_first else (fast, slow)
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, supply=REACH,
+                                                              out_step=step, out_time_constant=first))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6, supply=REACH,
+                                                                out_step=step, out_time_constant=second))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    # the band is taken about the last sample, which is still 24 uV off
+    remainder = 0.1 * math.exp(-25e-6 / slow)
+    assert values["t_out_us"] == pytest.approx(1e6 * slow * math.log(0.1 / (1e-3 + remainder)), rel=2e-3)
+
+
+def test_startup_output_still_moving_reports_run_length(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, supply=REACH,
+                                                              out_time_constant=20e-6))
+    write_wrdata(tmp_path / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6, supply=REACH))
+    values = measured(startup, tmp_path, capsys, "--design", "10e-6")
+    assert values["t_out_us"] == pytest.approx(25.0, rel=1e-6)
 
 
 def startup_short_run(folder):
@@ -639,10 +689,24 @@ def startup_garbled(folder):
 def startup_wrong_column(folder):
     write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
     trace = settling_trace(100e-6, 0.2e-6, 0.4e-6)
-    write_wrdata(folder / "startup_100us.txt", {"time": trace["time"], "i(vref)": trace["iref"]})
+    trace["i(vref)"] = trace.pop("iref")
+    write_wrdata(folder / "startup_100us.txt", trace)
 
 
-STARTUP_FAULTS = [startup_short_run, startup_one_file, startup_garbled, startup_wrong_column]
+def startup_no_output(folder):
+    write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6))
+    trace = settling_trace(100e-6, 0.2e-6, 0.4e-6)
+    del trace["vout"]
+    write_wrdata(folder / "startup_100us.txt", trace)
+
+
+def startup_supply_short(folder):
+    write_wrdata(folder / "startup_1us.txt", settling_trace(1e-6, 0.2e-6, 0.4e-6, supply=2.9))
+    write_wrdata(folder / "startup_100us.txt", settling_trace(100e-6, 0.2e-6, 0.4e-6))
+
+
+STARTUP_FAULTS = [startup_short_run, startup_one_file, startup_garbled, startup_wrong_column, startup_no_output,
+                  startup_supply_short]
 
 
 @pytest.mark.parametrize("fault", STARTUP_FAULTS, ids=lambda fault: fault.__name__)
@@ -652,9 +716,9 @@ def test_startup_bad_input_fails(fault, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("arguments", [
-    ("--ramps", "1e-6", "--design", "10e-6"),
-    ("--ramps", "1e-6,x", "--design", "10e-6"),
-    ("--ramps", "100e-6,1e-6,1e-6", "--design", "10e-6"),
+    ("--reach", "x", "--design", "10e-6"),
+    ("--reach=-3", "--design", "10e-6"),
+    ("--ramps", "1e-6,100e-6", "--design", "10e-6"),
     ("--design=-10e-6",),
     ("--design", "ten"),
     (),
