@@ -22,6 +22,7 @@ NUMBERS = {
     "c_n1": (0.0, 1e-11, True, True, "capacitance at N1 in F"),
     "g_buf": (0.0, 2.0, False, True, "buffer gain"),
     "dc_gain_db": (-20.0, 20.0, True, True, "DC gain from IN to OUT in dB"),
+    "stop_db": (0.0, 120.0, False, True, "stopband attenuation below the passband in dB, for (6)"),
 }
 
 SIMULATED = {

@@ -144,3 +144,18 @@ def input_resistor(design, gain_db=-0.1, g_buf=1.0):
     if r_in <= 0.0:
         raise ValueError(f"no positive R_in gives {gain_db} dB")
     return r_in
+
+
+def highest_pole_frequency(r_i, c_o, m, n, stop_db=30.0, pass_db=0.0):
+    """(6): the highest f_p in Hz whose stopband still lies stop_db below the passband.
+
+    The conveyor's port parasitics set it, through the product R_i C_o and the
+    spreads max(m, 1/m) and max(n, 1/n).
+    """
+    if r_i <= 0.0 or c_o < 0.0 or m <= 0.0 or n <= 0.0:
+        raise ValueError("R_i, m and n must be positive and C_o not negative")
+    if c_o == 0.0:
+        return math.inf
+    ratio = 10.0 ** ((stop_db - pass_db) / 20.0)
+    omega = 1.0 / (10.0 * max(m, 1.0 / m) * c_o * max(n, 1.0 / n) * r_i * ratio)
+    return omega / (2.0 * math.pi)

@@ -212,6 +212,12 @@ def run(case):
             n = correct_n(drawn, q_target, simulated["qp"], previous, model)
         result = _loaded(result.with_values(r=r, n=n), r_source, gain_db, g_buf)
 
+    # step 2 of the paper's procedure, the port parasitics against (6) at the drawn n
+    f_max = equations.highest_pole_frequency(case["r_i"], case["c_o"], case["m"], result.n, case.get("stop_db", 30.0))
+    if f_target > f_max:
+        raise ValueError(f"R_i C_o = {case['r_i'] * case['c_o'] * 1e12:.4g} ps allows f_p up to {f_max / 1e6:.4g} MHz "
+                         f"for {case.get('stop_db', 30.0):g} dB of stopband, below the target")
+
     f_p, q_p = MODELS[model](result)
     return {
         "r_ohm": result.r,
@@ -222,6 +228,7 @@ def run(case):
         "phi_deg": math.degrees(result.phi),
         "fp_mhz": f_p / 1e6,
         "qp": q_p,
+        "fp_max_mhz": f_max / 1e6,
     }
 
 

@@ -215,7 +215,8 @@ def test_command_paper_case():
                                cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert completed.returncode == 0, completed.stderr
     values = figures(completed.stdout)
-    assert list(values) == ["r_ohm", "n", "r_over_n_ohm", "r_times_n_ohm", "r_in_ohm", "phi_deg", "fp_mhz", "qp"]
+    assert list(values) == ["r_ohm", "n", "r_over_n_ohm", "r_times_n_ohm", "r_in_ohm", "phi_deg", "fp_mhz", "qp",
+                            "fp_max_mhz"]
     assert values["fp_mhz"] == pytest.approx(16.58, rel=1e-5)
     assert values["qp"] == pytest.approx(4.0, rel=1e-5)
     assert values["r_ohm"] == pytest.approx(7.85e3, rel=0.015)
@@ -296,6 +297,8 @@ BAD_CASES = {
     "node capacitance without network": BASE + "c_n1 = 20e-15\n",
     "unknown model": BASE + "model = \"spice\"\n",
     "unknown correction": BASE + "correction = \"jointly\"\n",
+    "port too slow for the stopband": BASE.replace("r_i = 240.0", "r_i = 600.0"),
+    "stopband of zero": BASE + "stop_db = 0.0\n",
     "half a simulated pair": BASE + "[simulated]\nr = 7000.0\n",
     "unknown simulated key": BASE + "[simulated]\nr = 7000.0\nfp = 16e6\nq = 3.9\n",
 }
@@ -324,3 +327,23 @@ def test_good_base_case_parses():
     assert case["alpha_i"] == -1.57 and case["tau"] == 1.2e-9
     with pytest.raises(CaseError):
         parse_case(BASE.replace("c_o = 50e-15", "c_o = 1.0"))
+
+
+# step 2, the limit that R_i C_o sets
+
+def test_highest_pole_frequency_gives_the_papers_input_resistance():
+    # the paper takes max(m, 1/m) = 2, max(n, 1/n) = 1.25, C_o = 0.05 pF and 30 dB at 16.58 MHz, and finds 240 ohm
+    f_max = equations.highest_pole_frequency(240.0, 0.05e-12, 0.5, 0.8, stop_db=30.0)
+    assert f_max == pytest.approx(16.58e6, rel=0.015)
+    assert equations.highest_pole_frequency(240.0, 0.05e-12, 2.0, 1.25) == pytest.approx(f_max, rel=1e-12)
+    assert equations.highest_pole_frequency(480.0, 0.05e-12, 0.5, 0.8) == pytest.approx(f_max / 2, rel=1e-12)
+    assert equations.highest_pole_frequency(240.0, 0.05e-12, 0.5, 0.8, stop_db=50.0) == pytest.approx(
+        f_max / 10.0, rel=1e-12)
+
+
+def test_highest_pole_frequency_refuses_bad_ports():
+    with pytest.raises(ValueError):
+        equations.highest_pole_frequency(0.0, 0.05e-12, 0.6, 1.0)
+    with pytest.raises(ValueError):
+        equations.highest_pole_frequency(240.0, -1e-15, 0.6, 1.0)
+    assert equations.highest_pole_frequency(240.0, 0.0, 0.6, 1.0) == math.inf

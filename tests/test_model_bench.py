@@ -100,8 +100,9 @@ def test_interpolation_stays_inside_the_sweep():
 
 # the drawn network from its admittance matrix
 
-def network_matrix(r, n, c, m, r_in, c_ground):
+def network_matrix(r, n, c, m, r_in, c_ground, g_ground=None):
     """Admittance matrices of in, x, n1, z and cm for a known network."""
+    g_ground = g_ground or {}
     matrices = []
     for frequency in FREQUENCY:
         s = 2j * math.pi * frequency
@@ -117,6 +118,9 @@ def network_matrix(r, n, c, m, r_in, c_ground):
         for node, capacitance in c_ground.items():
             index = bench.NODES.index(node)
             matrix[index, index] += s * capacitance
+        for node, conductance in g_ground.items():
+            index = bench.NODES.index(node)
+            matrix[index, index] += conductance
         matrices.append(matrix)
     return np.array(matrices)
 
@@ -235,3 +239,58 @@ def test_source_resistor_of_the_ac_testbench(tmp_path):
     deck.write_text("title\nrsource src in 500\n")
     with pytest.raises(bench.BenchError):
         bench.source_resistance(deck)
+
+
+# the bench's pole from a known network and conveyor
+
+KNOWN = dict(r=7370.0, n=0.873, c=1e-12, m=0.6, r_in=12.8e3, r_s=500.0, alpha=-1.6063, delay=0.607e-9,
+             pole=0.677e-9, r_i=239.7, l_i=44.7e-9, c_o=48.2e-15, g_o=0.55e-6,
+             c_ground={"x": 23.5e-15, "n1": 23.6e-15, "z": 4e-15},
+             g_ground={"x": 1e-6, "n1": 8e-6, "z": 0.3e-6})
+
+
+def known_pole(r_source):
+    """The bench's pole, fed with sweeps of a known network and conveyor."""
+    s = 2j * math.pi * FREQUENCY
+    matrix = network_matrix(KNOWN["r"], KNOWN["n"], KNOWN["c"], KNOWN["m"], KNOWN["r_in"], KNOWN["c_ground"],
+                            KNOWN["g_ground"])
+    drawn = bench.passives(FREQUENCY, matrix)
+    alpha = conveyor_gain(KNOWN["alpha"], KNOWN["delay"], KNOWN["pole"])
+    zx = KNOWN["r_i"] + s * KNOWN["l_i"]
+    yz = KNOWN["g_o"] + s * KNOWN["c_o"]
+    _, f_p, q_p, _ = bench.model_pole(drawn, r_source, FREQUENCY, alpha, zx, yz, FREQUENCY, matrix)
+    return f_p, q_p
+
+
+def expected_pole(r_source):
+    """The same pole built by hand, every admittance in its place."""
+    return network.pole(Design(
+        r=KNOWN["r"], c=KNOWN["c"], m=KNOWN["m"], n=KNOWN["n"], r_i=KNOWN["r_i"], l_i=KNOWN["l_i"],
+        c_o=KNOWN["c_o"] + KNOWN["c_ground"]["z"], g_o=KNOWN["g_o"] + KNOWN["g_ground"]["z"],
+        alpha=KNOWN["alpha"], tau=KNOWN["delay"], tau_pole=KNOWN["pole"], r_load=r_source + KNOWN["r_in"],
+        c_x=KNOWN["c_ground"]["x"], g_x=KNOWN["g_ground"]["x"], c_n1=KNOWN["c_ground"]["n1"],
+        g_n1=KNOWN["g_ground"]["n1"]))
+
+
+def test_model_pole_known_answer():
+    f_p, q_p = known_pole(KNOWN["r_s"])
+    f_expected, q_expected = expected_pole(KNOWN["r_s"])
+    assert f_p == pytest.approx(f_expected, rel=2e-4)
+    assert q_p == pytest.approx(q_expected, rel=5e-4)
+
+
+def test_model_pole_sees_the_source_and_the_node_conductances():
+    # each of these moves q_p by far more than the known-answer tolerance, so the bench cannot drop one
+    _, q_p = expected_pole(KNOWN["r_s"])
+    _, q_without_source = expected_pole(0.0)
+    assert abs(q_without_source / q_p - 1.0) > 4e-3
+    f_p, q_known = known_pole(0.0)
+    assert q_known == pytest.approx(q_without_source, rel=5e-4)
+    for node in ("x", "n1", "z"):
+        saved = KNOWN["g_ground"][node]
+        KNOWN["g_ground"][node] = 0.0
+        try:
+            _, q_dropped = expected_pole(KNOWN["r_s"])
+        finally:
+            KNOWN["g_ground"][node] = saved
+        assert abs(q_dropped / q_p - 1.0) > 1e-3, node
