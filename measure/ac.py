@@ -122,6 +122,54 @@ def stop_attenuation(frequency, h):
     return 20.0 * math.log10(reference / largest)
 
 
+def _log_interpolate(frequency, values, target):
+    return float(np.interp(math.log(target), np.log(frequency), values))
+
+
+def passband(frequency, h, points=(5e6, 10e6)):
+    """Peaking, -3 dB bandwidth, group delay at 1 MHz and gain and phase at each point.
+
+    Gains and phases are taken against |h| and the phase at 100 kHz, so an
+    inverted response reads the same.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if frequency[0] > REFERENCE_FREQUENCY * (1.0 + 1e-9):
+        raise MeasureError(f"sweep starts above {REFERENCE_FREQUENCY / 1e3:g} kHz")
+    magnitude = np.abs(h)
+    phase = np.unwrap(np.angle(h))
+    reference = _log_interpolate(frequency, magnitude, REFERENCE_FREQUENCY)
+    if reference <= 0.0:
+        raise MeasureError("zero response at 100 kHz, so the passband gain is unknown")
+    relative_db = 20.0 * np.log10(np.maximum(magnitude, 1e-300) / reference)
+    reference_phase = _log_interpolate(frequency, phase, REFERENCE_FREQUENCY)
+
+    # -3 dB on the way down after the peak
+    peak = int(np.argmax(relative_db))
+    below = np.flatnonzero(relative_db[peak:] <= -3.0)
+    if below.size == 0:
+        raise MeasureError("the response never falls 3 dB below its 100 kHz gain")
+    index = peak + below[0]
+    low, high = relative_db[index - 1], relative_db[index]
+    fraction = (-3.0 - low) / (high - low)
+    f_3db = math.exp(math.log(frequency[index - 1]) + fraction * math.log(frequency[index] / frequency[index - 1]))
+
+    omega = 2.0 * math.pi * frequency
+    group_delay = -np.gradient(phase, omega)
+    figures = {
+        "peaking_db": float(relative_db[peak]),
+        "f3db_mhz": f_3db / 1e6,
+        "delay_1mhz_ns": 1e9 * _log_interpolate(frequency, group_delay, 1e6),
+    }
+    for point in points:
+        if not frequency[0] <= point <= frequency[-1]:
+            raise MeasureError(f"{point / 1e6:g} MHz lies outside the sweep")
+        label = f"{point / 1e6:g}mhz"
+        figures[f"gain_{label}_db"] = _log_interpolate(frequency, relative_db, point)
+        figures[f"phase_{label}_deg"] = math.degrees(_log_interpolate(frequency, phase, point) - reference_phase)
+    return figures
+
+
 def measure(folder, options):
     path = folder / "ac.txt"
     columns = read_wrdata(path, real=("frequency",), complex_=("h",), minimum_points=20)
@@ -133,11 +181,12 @@ def measure(folder, options):
         "fp_mhz": fit.f_p / 1e6,
         "qp": fit.q_p,
         "stop_atten_db": stop_attenuation(frequency, h),
+        **passband(frequency, h),
     }
 
 
 def main(arguments=None):
-    argument_parser = parser("ac", "Pole frequency, pole Q and stopband attenuation from ac.txt.")
+    argument_parser = parser("ac", "Pole, stopband and passband figures from ac.txt.")
     return run("ac", argument_parser, measure, arguments)
 
 

@@ -115,6 +115,37 @@ def test_ac_fit_of_network_matches_its_pole():
     assert fit.q_p == pytest.approx(q_p, rel=2e-3)
 
 
+def biquad_bandwidth(f_p, q_p):
+    """-3 dB frequency of a lowpass biquad, from |h|^2 = 1/2."""
+    a = 2.0 - 1.0 / q_p**2
+    return f_p * math.sqrt((a + math.sqrt(a * a + 4.0)) / 2.0)
+
+
+@pytest.mark.parametrize("q_p", [4.0, 1.0])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_ac_passband_known_answer(q_p, sign, tmp_path, capsys):
+    f_p, seconds = 16.58e6, 1.5e-9
+    write_wrdata(tmp_path / "ac.txt", {"frequency": SWEEP, "h": sign * 0.9 * biquad(SWEEP, f_p, q_p) * delay(SWEEP, seconds)})
+    values = measured(ac, tmp_path, capsys)
+    peaking = 20.0 * math.log10(q_p / math.sqrt(1.0 - 1.0 / (4.0 * q_p**2)))
+    assert values["peaking_db"] == pytest.approx(peaking, abs=0.02)
+    assert values["f3db_mhz"] == pytest.approx(biquad_bandwidth(f_p, q_p) / 1e6, rel=2e-3)
+    # a biquad's group delay at low frequency is 1/(omega_p q_p), plus the pure delay
+    assert values["delay_1mhz_ns"] == pytest.approx(1e9 * (1.0 / (2.0 * math.pi * f_p * q_p) + seconds), rel=1e-2)
+    reference = biquad(1e5, f_p, q_p) * delay(1e5, seconds)
+    for point in (5e6, 10e6):
+        h = biquad(point, f_p, q_p) * delay(point, seconds) / reference
+        label = f"{point / 1e6:g}mhz"
+        assert values[f"gain_{label}_db"] == pytest.approx(20.0 * math.log10(abs(h)), abs=2e-3)
+        assert values[f"phase_{label}_deg"] == pytest.approx(math.degrees(np.angle(h)), abs=0.02)
+
+
+def test_ac_passband_of_a_flat_response_fails():
+    flat = np.ones(SWEEP.size, dtype=complex)
+    with pytest.raises(ac.MeasureError):
+        ac.passband(SWEEP, flat)
+
+
 @pytest.mark.parametrize("spike_frequency", [200e6, 900e6])
 def test_ac_stopband_takes_largest_point(spike_frequency, tmp_path, capsys):
     h = biquad(SWEEP, 16.58e6, 4.0)
@@ -215,7 +246,9 @@ def test_ac_reads_signoff_dir(tmp_path, monkeypatch):
     completed = subprocess.run([sys.executable, "-m", "measure.ac"], cwd=ROOT, capture_output=True,
                                text=True, timeout=60)
     assert completed.returncode == 0, completed.stderr
-    assert list(figures(completed.stdout)) == ["fp_mhz", "qp", "stop_atten_db"]
+    assert list(figures(completed.stdout)) == ["fp_mhz", "qp", "stop_atten_db", "peaking_db", "f3db_mhz",
+                                               "delay_1mhz_ns", "gain_5mhz_db", "phase_5mhz_deg",
+                                               "gain_10mhz_db", "phase_10mhz_deg"]
 
 
 def good_ac():
