@@ -9,6 +9,8 @@ CONFIG = "signoff/boxkey.toml"
 LIMITS = ["signoff/boxkey.limits.toml", CONFIG]
 CORNER = "tt"
 FIGURES = [("ac", "fp_mhz", "f_p (MHz)"), ("ac", "qp", "q_p"), ("offset", "vos_mv", "offset (mV)")]
+MATCHING = [("gain_5mhz_db", "gain at 5 MHz (dB)"), ("phase_5mhz_deg", "phase at 5 MHz (degrees)"),
+            ("gain_10mhz_db", "gain at 10 MHz (dB)"), ("phase_10mhz_deg", "phase at 10 MHz (degrees)")]
 PER_SAMPLE_ROWS = ["fp_typ", "fp", "qp", "offset_systematic"]
 WORST_WINDOW = {"fp_mhz": "fp_typ", "qp": "qp", "vos_mv": "offset_systematic"}
 
@@ -47,6 +49,8 @@ def samples(out, count):
     by_seed, nominal, conditions = {}, {}, set()
     for bench in ("ac", "offset"):
         names = [name for source, name, _ in FIGURES if source == bench]
+        if bench == "ac":
+            names += [name for name, _ in MATCHING]
         for run in read_runs(out, bench, [CORNER], names):
             if run.corner != CORNER:
                 raise RecordError(f"{run.folder}: not at {CORNER}")
@@ -60,7 +64,7 @@ def samples(out, count):
         raise RecordError(f"expected seeds 1 to {count}, found {len(by_seed)} seeds")
     if len(conditions) != 1:
         raise RecordError(f"the runs differ in supply or temperature: {sorted(conditions)}")
-    names = [name for _, name, _ in FIGURES]
+    names = [name for _, name, _ in FIGURES] + [name for name, _ in MATCHING]
     for seed, figures in by_seed.items():
         if set(figures) != set(names):
             raise RecordError(f"seed {seed}: figures {', '.join(sorted(figures))}")
@@ -83,6 +87,20 @@ def figures_table(by_seed, nominal, rows):
         lines.append(f"| {label} | {nominal[name]:.4g} | {mean:.4g} | {sigma:.3g} | {100 * sigma / abs(mean):.2f} % "
                      f"| {values[least]:.4g} ({least}) | {values[greatest]:.4g} ({greatest}) "
                      f"| {values[worst]:.4g} ({worst}, against {WORST_WINDOW[name]}) |")
+    return lines
+
+
+def matching_table(by_seed):
+    """Two channels taken as seeds 2k - 1 and 2k, the difference of their gain and phase."""
+    seeds = sorted(by_seed)
+    pairs = list(zip(seeds[0::2], seeds[1::2]))
+    lines = ["| Figure | Pairs | Sigma of the difference | Largest difference (seeds) |", "|---" * 4 + "|"]
+    for name, label in MATCHING:
+        differences = {pair: by_seed[pair[0]][name] - by_seed[pair[1]][name] for pair in pairs}
+        sigma = statistics.stdev(differences.values())
+        largest = max(differences, key=lambda pair: (abs(differences[pair]), -pair[0]))
+        lines.append(f"| {label} | {len(pairs)} | {sigma:.3g} | {differences[largest]:+.3g} "
+                     f"({largest[0]} and {largest[1]}) |")
     return lines
 
 
@@ -114,6 +132,7 @@ def main(arguments=None):
         by_seed, nominal, (vdd, temp) = samples(options.out, options.samples)
         figures = figures_table(by_seed, nominal, rows)
         yields = yield_table(by_seed, rows)
+        matching = matching_table(by_seed)
         judged = rows_table(options.out)
         netlist = netlist_words(said)
     except RecordError as error:
@@ -142,6 +161,15 @@ def main(arguments=None):
         "Sigma is the sample standard deviation (n - 1). The worst sample is the one with the least margin "
         "to the named window, or the furthest outside it.",
         "",
+        "Channel matching",
+        "----------------",
+        "",
+        "Two sections built alike differ by their own mismatch, so two samples stand for two channels. "
+        "Consecutive seeds are paired, and the table gives the difference of their responses "
+        "(ac testbench, each gain and phase taken against its own value at 100 kHz).",
+        "",
+        *matching,
+        "",
         "Yield",
         "-----",
         "",
@@ -161,8 +189,9 @@ def main(arguments=None):
     ]
     (ROOT / options.record).write_text("\n".join(text))
 
-    csv = ["seed,fp_mhz,qp,vos_mv"]
-    csv += [f"{seed},{figures['fp_mhz']:.6g},{figures['qp']:.6g},{figures['vos_mv']:.6g}"
+    columns = [name for _, name, _ in FIGURES] + [name for name, _ in MATCHING]
+    csv = [",".join(["seed"] + columns)]
+    csv += [",".join([str(seed)] + [f"{figures[name]:.6g}" for name in columns])
             for seed, figures in sorted(by_seed.items())]
     (ROOT / options.table).write_text("\n".join(csv) + "\n")
     print(f"monte-carlo: wrote {options.record} and {options.table}")
