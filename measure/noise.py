@@ -67,6 +67,9 @@ def measure(folder, options):
     columns = read_wrdata(ac_path, real=("frequency",), complex_=("h",), minimum_points=20)
     _check_scale(ac_path, columns["frequency"])
     f_p = fit_pole(columns["frequency"], columns["h"]).f_p
+    gain = abs(np.interp(math.log(SPOT_FREQUENCY), np.log(columns["frequency"]), np.abs(columns["h"])))
+    if gain <= 0.0:
+        raise MeasureError(f"{ac_path}: zero gain at 1 MHz, so the noise cannot be referred to IN")
 
     noise = integrate(frequency, density, *BAND)
     full_scale = FULL_SCALE_VPP / 2.0 / math.sqrt(2.0)
@@ -74,6 +77,7 @@ def measure(folder, options):
         "noise_uvrms": 1e6 * noise,
         "noise_1mhz_nv": 1e9 * density_at(frequency, density, SPOT_FREQUENCY),
         "noise_fp_nv": 1e9 * density_at(frequency, density, f_p),
+        "input_1mhz_nv": 1e9 * density_at(frequency, density, SPOT_FREQUENCY) / gain,
         "fp_mhz": f_p / 1e6,
         "dynamic_range_db": 20.0 * math.log10(full_scale / noise),
     }

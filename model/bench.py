@@ -271,6 +271,7 @@ def measure(environment):
         "noise_uvrms": output_noise["noise_uvrms"],
         "noise_1mhz_nv": output_noise["noise_1mhz_nv"],
         "noise_fp_nv": output_noise["noise_fp_nv"],
+        "input_1mhz_nv": output_noise["input_1mhz_nv"],
         "dynamic_range_db": output_noise["dynamic_range_db"],
     }
 

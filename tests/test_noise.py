@@ -63,6 +63,15 @@ def test_biquad_shaped_density(tmp_path, capsys):
     assert values["noise_uvrms"] == pytest.approx(1e6 * expected, rel=5e-3)
     assert values["noise_fp_nv"] == pytest.approx(50.0 * 4.0, rel=1e-2)
     assert values["noise_1mhz_nv"] == pytest.approx(50.0 * abs(biquad(1e6, 16.58e6, 4.0)), rel=1e-3)
+    assert values["input_1mhz_nv"] == pytest.approx(50.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_input_referred_density(gain, tmp_path, capsys):
+    write_run(tmp_path, np.full(NOISE_SWEEP.size, 100e-9))
+    write_wrdata(tmp_path / "ac.txt", {"frequency": AC_SWEEP, "h": -gain * biquad(AC_SWEEP, 16.58e6, 4.0)})
+    values = measured(noise, tmp_path, capsys)
+    assert values["input_1mhz_nv"] == pytest.approx(100.0 / (gain * abs(biquad(1e6, 16.58e6, 4.0))), rel=1e-3)
 
 
 def test_band_leaves_out_wider_sweep(tmp_path, capsys):
