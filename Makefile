@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature datasheet layout layout_plot rules
+.PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature transients datasheet layout layout_plot rules
 
 all: filter
 
@@ -65,6 +65,10 @@ harmonics: setup layout
 # f_p and q_p against temperature at 3.0, 3.3 and 3.6 V, recorded in doc/results/temperature.md
 temperature: setup layout
 	$(PYTHON) doc/results/temperature.py
+
+# EN rising, a 2 Vpp burst and a supply step at three corners, recorded in doc/results/transients.md
+transients: setup layout
+	$(PYTHON) doc/results/transients.py
 
 # doc/datasheet.rst, its plots and the readme's results, from the last sign-off run and the records
 datasheet: setup
