@@ -1,23 +1,21 @@
 # Boxkey
 
-Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz and a pole Q of 4, built on IHP SG13G2 sg13_hv devices at 3.3 V (3.0 V to 3.6 V, -40 °C to 125 °C) and never trimmed. It is the first section of the anti-alias filter ahead of the pipeline ADC in the IF chain of an automotive FMCW radar receiver. A single-ended class-AB second-generation current conveyor (CCII) and a cascoded 5:8 gain mirror form a current amplifier with a negative gain near -1.6. The passive values are predistorted with the pole equations (3_LP) and (4_LP) of "Fundamental Frequency Limitations in Current-Mode Sallen-Key Filters" (Schmid and Moschytz), fed with the conveyor's measured input resistance, output capacitance, delay and gain, so that the drawn circuit lands on the intended pole.
+Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz and a pole Q of 4, built on IHP SG13G2 sg13_hv devices at 3.3 V (3.0 V to 3.6 V, -40 °C to 125 °C) and never trimmed. It is the first section of the anti-alias filter ahead of the pipeline ADC in the IF chain of an automotive FMCW radar receiver. A single-ended class-AB second-generation current conveyor (CCII) and a cascoded 5:8 gain mirror form a current amplifier with a negative gain near -1.6. The passive values are predistorted with the pole equations (3_LP) and (4_LP) of "Fundamental Frequency Limitations in Current-Mode Sallen-Key Filters" (Schmid and Moschytz), fed with the conveyor's measured input resistance, output capacitance, delay and gain, so that the drawn circuit lands on the intended pole. An offset servo returns the DC error current at Z, so that OUT sits at VCM, and the EN input turns it off for a DC-coupled section.
 
 ```
  source               rc_net                                   buffer
- vin --Rs-- IN --R_in--+-- X --C/m--+-- N1 --------------------[SF]-- OUT --> next biquad
-                       |            |
-                   +---X----+      R/n -- VCM
-          VCM -----Y  core  |       |     core: drawn and extracted
-                   |   Z    |      R*n    bias, rc_net, buffer: schematic
-                   +---+----+       |
-                       +---- Z -----+
-                             |
-                            C*m -- VCM
+ vin --Rs-- IN --R_in--+-- X --C/m--+-- N1 --------------------[SF]--+-- OUT --> next biquad
+                       |            |                                |
+                   +---X----+      R/n -- VCM                        |
+          VCM -----Y  core  |       |     core: drawn and extracted  |
+                   |   Z    |      R*n    other blocks: schematic    |
+                   +---+----+       |                                |
+                       +---- Z -----+--------------[servo]-----------+
+                             |                        |
+                            C*m -- VCM                EN
 ```
 
-The core (conveyor and gain mirror) is drawn and signed off from its extracted layout. The bias, the network and the buffer are schematics.
-
-The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors.
+The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors. The servo integrates OUT against VCM on a MIM capacitor and drives a small current into Z, which makes the section a high-pass at a few kilohertz below its passband.
 
 | Block | File | Ports | View |
 |---|---|---|---|
@@ -27,11 +25,39 @@ The input voltage becomes a current in R_in and enters X, which the conveyor hol
 | core | cells/core.sp | Y X Z VBN VBP VCN VCP VDD VSS | drawn, layout/core.py |
 | rc_net | cells/rc_net.sp | IN X N1 Z VCM VSS | schematic |
 | buffer | cells/buffer.sp | IN OUT VBN VBP VDD VSS | schematic |
-| boxkey | cells/boxkey.sp | IN OUT VCM VDD VSS | schematic |
+| servo | cells/servo.sp | OUT VCM Z EN VBN VBP VDD VSS | schematic |
+| boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | schematic |
+
+| Pin | Function |
+|---|---|
+| IN | filter input, a resistor into X |
+| OUT | filter output, drives the next section's IN |
+| VCM | mid-rail reference, VDD/2 from a low-impedance source |
+| EN | static mode input, high for the servo on, low for the DC-coupled section |
+| VDD, VSS | 3.0 V to 3.6 V supply and ground |
+
+## Use
+
+```
+make
+make test
+```
+
+`make` runs the filter at the typical corner and prints f_p, q_p and the other ac figures. `make test` runs the Python tests, draws the core, measures its layout rules, runs `signoff run` on signoff/core.toml and signoff/boxkey.toml over every corner and planted fault, and prints signoff/pending. Each installs the Python packages of requirements.txt when one is missing and draws the core before it simulates it, so a fresh clone needs nothing else. CI (.ci/run) installs the system packages and runs `make test`.
+
+`make layout` draws the core into build/layout/core.gds with layout/core.py, `make layout_plot` also redraws doc/layout_core.png, and `make rules` measures LU.b and the wide-metal spacings on that GDS.
+
+The records in doc/results/ are run outside CI, and each names the commit it came from. `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml. `make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, `make temperature` runs the ac testbench over temperature at three supplies, `make transients` runs the mode change, a 2 Vpp burst and a supply step, and `make wire-resistance` compares the core's extraction with wire resistance against the C-only sign-off netlist. `make datasheet` regenerates doc/datasheet.rst, its plots and the results table below from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the design machines. It runs the project's testbenches at every corner and over mismatch, checks the drawn core with the kit's DRC and LVS, simulates its extraction, holds each figure to the specification and to the project's own rows, and plants the project's faults in copies of the design. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a failing item is listed in signoff/pending, which CI prints with every item's reason and best figure.
+
+The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt.
 
 ## Results
 
-The figures below come from one `signoff run signoff/boxkey.toml` of the committed design over the four corners of the specification and the project's fifth corner, slow_hot_low_r (ss devices, bcs passives, 125 °C, 3.0 V). In that run the core is its C-only extraction and the bias, network and buffer are schematics. signoff labels such a mixed netlist "schematic" in its table, and names the three schematic blocks in a note. The testbench fixture drives IN from 500 Ω, takes every gain as V(OUT)/V(IN), and loads OUT with a second Boxkey on its own supply and mid-rail.
+The table below comes from one `signoff run` of each configuration on the committed design, over the four corners of the specification and the project's fifth corner, slow_hot_low_r (ss devices, bcs passives, 125 °C, 3.0 V). In that run the core is its C-only extraction and the other blocks are schematics. The testbench fixture drives IN from 500 Ω, takes every gain as V(OUT)/V(IN), and loads OUT with a second Boxkey on its own supply and mid-rail.
 
 <!-- results: generated by doc/datasheet.py, make datasheet -->
 From signoff run signoff/boxkey.toml and signoff/core.toml on the design of commit a8cc7a7, verdict PASS, as in doc/datasheet.rst.
@@ -60,30 +86,6 @@ From signoff run signoff/boxkey.toml and signoff/core.toml on the design of comm
 | Dynamic range for 0.5 Vpp (.noise estimate) | 42.25 | 43.12 | 44.81 | dB | none | extracted | reported |
 <!-- end of generated results -->
 
-The core's own configuration, signoff/core.toml, passes DRC, LVS and the C-only extraction of the drawn core, and holds the core's input resistance R_i to the plan's 200 Ω to 300 Ω at tt, slow_cold and fast_cold.
+## Documents
 
-Every row of the specification and every row of the project's own is met at the five corners, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows are printed: HD3 is met, and the output offset sigma is missed (18.7 mV against 6 mV), as the plan expected, because the DC current left at Z follows the difference of the two mirror halves' ratios. signoff/pending lists what is still open: that stretch row, one listed test miss of the pole fit, and the design target on R_i's tracking of the rppd resistors, missed after three recorded attempts. The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends.
-
-The model bench compares the Python pole model with the whole filter at each corner. In the same run the model's f_p lies within 0.06 % of the transistors and its q_p within 1.1 % (model bench, extracted core). The output noise is an estimate from ngspice .noise. The datasheet, doc/datasheet.rst, gives the electrical characteristics with the response at every corner, f_p and q_p against temperature and supply, the q_p histogram of the 200-sample Monte Carlo, HD3 against amplitude and the noise density. The other crossings of the operating ranges are recorded in doc/results/crossings.md.
-
-Boxkey has no logic. Its start-up is analog and is shown by the start-up testbench, so the project has no logic testbench and no OpenROAD flow.
-
-## Sign-off
-
-The project needs `signoff`, the sign-off tool installed on the design machines. It runs the project's testbenches at every corner and over mismatch, checks the drawn core with the kit's DRC and LVS, simulates its extraction, holds each figure to the specification, and plants the project's faults in copies of the design. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints. The present verdict of both configurations is SIGNOFF PASS.
-
-The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt.
-
-## Use
-
-`make` runs the filter at the typical corner and prints its figures.
-
-`make layout` draws the core into build/layout/core.gds with layout/core.py, and `make layout_plot` also redraws doc/layout_core.png. `make rules` measures LU.b and the wide-metal spacings on that GDS.
-
-`make test` runs the Python tests, draws the core, measures LU.b and the wide-metal spacings on it with layout/rules.py, then runs `signoff run` on signoff/core.toml and signoff/boxkey.toml over every corner and fault, then prints signoff/pending. CI (.ci/run) installs the Python packages and runs this command.
-
-`make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, and `make temperature` runs the ac testbench over temperature at three supplies. Each writes its record in doc/results/ with the commit it came from. `make datasheet` regenerates doc/datasheet.rst, its plots in doc/datasheet/ and the results table above from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
-
-`make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml and rewrites doc/results/crossings.md.
-
-The design, the predistortion record and its departures from the paper are in doc/design_note.rst, the faults found in the plan in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
+The datasheet is doc/datasheet.rst. The design, the predistortion record and its departures from the paper are in doc/design_note.rst, the faults found by the design reviews and their coverage in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
