@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all filter plot test pytest signoff crossings monte-carlo harmonics temperature datasheet layout layout_plot rules
+.PHONY: all filter plot test pytest signoff crossings monte-carlo harmonics temperature wire-resistance datasheet layout layout_plot rules
 
 all: filter
 
@@ -60,6 +60,10 @@ harmonics: layout
 # f_p and q_p against temperature at 3.0, 3.3 and 3.6 V, recorded in doc/results/temperature.md
 temperature: layout
 	$(PYTHON) doc/results/temperature.py
+
+# f_p, q_p and R_i with Magic's wire resistance against the C-only sign-off netlist, in doc/results/wire_resistance.md
+wire-resistance: layout
+	$(PYTHON) doc/results/wire_resistance.py
 
 # doc/datasheet.rst, its plots and the readme's results, from the last sign-off run and the records
 datasheet:

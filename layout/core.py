@@ -1,4 +1,6 @@
+import math
 import os
+import re
 
 import klayout.db as db
 
@@ -9,6 +11,9 @@ import klayout.db as db
 MIRROR = "D B A B A B B A B B A B A B D"  # A input unit, B output unit, in both halves
 MIRROR_RESISTORS = MIRROR  # each unit sits on its own degeneration resistor
 COPY = "D A B B A A B B A A B B A A B B A D"  # A diode finger, B copy finger, in both copies
+X_NMOS = "D 4X 2L 4X D"  # X the x device, L its loop diode, with fingers
+X_PMOS = "6X 3L 6X"  # one well each
+X_DEVICES = {"nmos": {"X": "xnx", "L": "xnloop", "D": "xnx"}, "pmos": {"X": "xpx", "L": "xploop"}}
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
@@ -16,6 +21,8 @@ LAYER = {
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "topvia1": (125, 0), "tm1": (126, 0), "m3pin": (30, 2), "m3text": (30, 25),
 }
+# unit names for the layout tests; neither the kit's KLayout decks nor Magic read this layer
+UNIT_LAYER = (235, 0)
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 GAP = 0.8  # tap strip to device row
 SPACE = 0.7  # devices side by side, so pmos pSD edges stay 0.31 apart (pSD.b)
@@ -23,12 +30,19 @@ WELL = 0.62  # nwell around p+ and ntap under thick oxide
 WELL_GAP = 2.6  # wells on different nets, with room for the ntap buried layer (NBL.c, NBL.d)
 UNIT_PITCH = 3.0  # gain mirror column, set by the 2 um resistors
 TRUNK_PITCH = 1.0
+SUPPLY_TRUNK = 2.0
 TRACK = 0.38  # Metal2 tracks stay under 0.39 um, out of the wide-line spacing of M2.e
+# the cascodes' source nets carry the unit currents, and their drop sets the units' drain voltage,
+# so input and output units would differ in vds through channel-length modulation
+WIDE_NETS = {"NIC": 0.8, "NOC": 0.8, "PIC": 0.8, "POC": 0.8, "DPC": 0.8, "ZNC": 0.8, "DNC": 0.8, "ZPC": 0.8}
+WIDE_TRUNK = 1.6
+RAIL = 3.0  # supply rails along the top and bottom edges
+CUT, CUT_SPACE, CUT_ARRAY_SPACE, CUT_MARGIN = 0.19, 0.22, 0.29, 0.06  # V1.b1 and Vn.b1 above 3 x 3
 
-# channel between the two columns: conveyor nets, shared nets, mirror nets
-TRUNKS = ("A B Y X DP DN DPC ZNC DNC ZPC DPS ZNS DNS ZPS VBN VBP "
-          "ZN ZP VCN VCP VSS VDD Z NIC NOC PIC POC").split()
-PORTS = "Y X Z VBN VBP VCN VCP VDD VSS".split()
+# channel between the two columns; X and the degeneration nodes stay local and never reach it
+TRUNKS = ("VSS A B Y DP DN DPC ZNC DNC ZPC VBN VBP "
+          "ZN ZP VCN VCP Z NIC NOC PIC POC VDD").split()
+PORTS = "Y Z VBN VBP VCN VCP".split()
 
 
 def read_sizes(*paths):
@@ -49,7 +63,8 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("core")
 wires = {}  # (layer, net) -> Region, to catch a short before LVS does
 tracks = []  # (net, y, pin x list), drawn once the trunks are placed
-legend = []  # (letter, x, y) of every matched device, for the picture
+units = []  # (group, letter, x, y) of every matched unit or finger
+supply_straps = []  # (net, x1, x2, y1, y2) on Metal5, drawn into the rail once it is placed
 
 
 # shapes
@@ -72,18 +87,64 @@ def via(net, x, y, lower="m1", upper="m2"):
         square(METALS[k + 1], x, y, 0.4, net)
 
 
+def cuts(layer, x1, y1, x2, y2):
+    """As many cuts as fit in the box.
+
+    Boxes of 0.9 um and more in both directions take their cuts from one lattice at the array
+    pitch, so overlapping plates put their cuts on the same spots instead of beside each other.
+    """
+    pitch = CUT + CUT_ARRAY_SPACE
+    edge = CUT_MARGIN + CUT / 2
+    if x2 - x1 >= 0.9 and y2 - y1 >= 0.9:
+        def spots(low, high):
+            first = math.ceil((low + edge) / pitch - 1e-9)
+            last = math.floor((high - edge) / pitch + 1e-9)
+            return [k * pitch for k in range(first, last + 1)]
+
+        for x in spots(x1, x2):
+            for y in spots(y1, y2):
+                square(layer, x, y, CUT)
+        return
+
+    def count(length):
+        return max(1, int((length - 2 * CUT_MARGIN - CUT) / (CUT + CUT_SPACE) + 1e-9) + 1)
+
+    nx, ny = count(x2 - x1), count(y2 - y1)
+    cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+    for i in range(nx):
+        for j in range(ny):
+            square(layer, cx + (i - (nx - 1) / 2) * (CUT + CUT_SPACE), cy + (j - (ny - 1) / 2) * (CUT + CUT_SPACE), CUT)
+
+
+def plate(net, x1, y1, x2, y2, lower="m1", upper="m2"):
+    """The box on every metal from lower to upper, with a full via array between each pair."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for k in range(first, last + 1):
+        box(METALS[k], x1, y1, x2, y2, net)
+    for k in range(first, last):
+        cuts(f"via{k + 1}", x1, y1, x2, y2)
+
+
 def strip(net, x, y1, y2):
     box("m1", x - 0.08, min(y1, y2), x + 0.08, max(y1, y2), net)
 
 
 def track(net, y, pins, contact=True):
     """Metal2 at y out to the net's trunk, with a Metal1 riser and a via at each pin (x, y_pin)."""
+    width = WIDE_NETS.get(net, TRACK)
     for x, y_pin in pins:
         if y_pin != y:
             box("m1", x - 0.1, min(y, y_pin), x + 0.1, max(y, y_pin), net)
-        if contact:
+        if contact and net in WIDE_NETS:
+            plate(net, x - 0.2, y - width / 2, x + 0.2, y + width / 2, "m1", "m2")
+        elif contact:
             via(net, x, y)
     tracks.append((net, y, [x for x, _ in pins]))
+
+
+def mark(group, letter, x, y):
+    units.append((group, letter, x, y))
+    top.shapes(layout.layer(*UNIT_LAYER)).insert(db.DText(f"{group} {letter}", x, y))
 
 
 # kit cells
@@ -182,6 +243,13 @@ def sd(device, source, drain, level):
     track(drain, level[drain], [(x, level[drain]) for x in device.strips[1::2]])
 
 
+def strap(net, strips, y, half, right=None):
+    """Low-resistance source strap: a via column on every strip, Metal2 and Metal3 along, arrays between."""
+    for x in strips:
+        plate(net, x - 0.2, y - half, x + 0.2, y + half, "m1", "m2")
+    plate(net, min(strips) - 0.2, y - half, max(strips + [right or 0]) + 0.2, y + half, "m2", "m3")
+
+
 def sources_to(net, device, y):
     for x in device.strips[0::2]:
         strip(net, x, y, device.y)
@@ -191,40 +259,101 @@ def levels(y0, nets, first=1.0, step=0.8):
     return {net: y0 + first + step * k for k, net in enumerate(nets)}
 
 
-# conveyor column, pmos at the bottom next to the nmos mirror half
+def pattern(text):
+    """'D 4X 2L' as [('D', 1), ('X', 4), ('L', 2)]."""
+    return [(match.group(2), int(match.group(1) or 1))
+            for match in (re.fullmatch(r"(\d*)([A-Z])", word) for word in text.split())]
+
+
+# conveyor column, nmos copies on the ground rail and pmos copies under the supply rail
+
+COPY_NETS = {
+    "nmos": {"devices": ("xndiode", "xncopy"), "resistors": ("xrndiode", "xrncopy"),
+             "sources": ("DNS", "ZPS"), "drains": ("DNC", "ZPC"), "supply": "VSS", "common": "DN"},
+    "pmos": {"devices": ("xpdiode", "xpcopy"), "resistors": ("xrpdiode", "xrpcopy"),
+             "sources": ("DPS", "ZNS"), "drains": ("DPC", "ZNC"), "supply": "VDD", "common": "DP"},
+}
+
+
+def finger_height(name):
+    return float(SIZE[name]["w"][:-1]) / int(SIZE[name]["ng"])
+
+
+def copy_row_height(kind):
+    """From the gate bar's bottom to the top of the tap strip's Metal1."""
+    return 0.7 + finger_height(COPY_NETS[kind]["devices"][0]) + GAP + 0.9
+
 
 def copy_row(kind, x0, y):
-    """Diode and copy interdigitated finger by finger over a tap strip; returns (right, top)."""
+    """Diode and copy interdigitated finger by finger, each degeneration resistor at the row's end.
+
+    The nmos row stands on its ptap strip, the pmos row hangs from its ntap strip, so either
+    sits against its supply rail. The two source straps run at mirrored heights in the row and
+    reach their resistors over the same length, so diode and copy see the same wire.
+    """
+    nets = COPY_NETS[kind]
     pmos = kind == "pmos"
-    diode, copy = ("xpdiode", "xpcopy") if pmos else ("xndiode", "xncopy")
-    nets = {"A": ("DPS", "DPC"), "B": ("ZNS", "ZNC")} if pmos else {"A": ("DNS", "DNC"), "B": ("ZPS", "ZPC")}
-    supply, common = ("VDD", "DP") if pmos else ("VSS", "DN")
+    height = finger_height(nets["devices"][0])
     inset = WELL if pmos else 0.3
-    y0 = y + inset + 1 + GAP
+    if pmos:
+        y0 = y + 0.7
+        tap_y = y0 + height + GAP
+    else:
+        tap_y = y
+        y0 = y + 1 + GAP
     row, x = [], x0 + inset
     for letter in COPY.split():
-        row.append((letter, Mos(copy if letter == "B" else diode, x, y0, fingers=1)))
-        x = row[-1][1].right + SPACE
-        legend.append((letter, (row[-1][1].x + x - SPACE) / 2, y0 + 2))
+        name = nets["devices"][1] if letter == "B" else nets["devices"][0]
+        device = Mos(name, x, y0, fingers=1)
+        row.append((letter, device))
+        mark(f"copy_{kind[0]}", letter, (device.x + device.right) / 2, y0 + height / 2)
+        x = device.right + SPACE
     devices = [device for _, device in row]
+    kind_of_tap = "ntap1" if pmos else "ptap1"
+    rail = tap(kind_of_tap, nets["supply"], devices[0].x, devices[-1].right, tap_y)
     if pmos:
-        rail = own_well(supply, devices, y)
-    else:
-        rail = tap("ptap1", supply, devices[0].x, devices[-1].right, y)
-    track(supply, rail, [(devices[-1].right - 0.4, rail)])
-    height = devices[0].top - y0
-    level = {net: y0 + height * (2 * k + 1) / 8 for k, net in enumerate(nets["A"] + nets["B"])}
-    for letter, (source, drain) in nets.items():
+        box("nwell", devices[0].x - WELL, y0 - WELL, devices[-1].right + WELL, tap_y + 1 + WELL)
+
+    # sources, mirrored about the row's middle
+    half = 1.0 if pmos else 0.55
+    offset = 2.0 if pmos else 0.6
+    source_level = {"A": y0 + offset, "B": y0 + height - offset}
+    drain_level = {"A": y0 + height / 2 - 0.6, "B": y0 + height / 2 + 0.6}
+    for letter, source, drain in zip("AB", nets["sources"], nets["drains"]):
         group = [device for name, device in row if name == letter]
-        track(source, level[source], [(device.strips[0], level[source]) for device in group])
-        track(drain, level[drain], [(device.strips[1], level[drain]) for device in group])
+        track(drain, drain_level[letter], [(device.strips[1], drain_level[letter]) for device in group])
     active = [device for name, device in row if name != "D"]
-    bar = gate(common, active)
-    track(common, bar, [(middle(device.fingers[0]), bar) for device in active])
+    bar = gate(nets["common"], active, "bottom" if pmos else "top")
+    track(nets["common"], bar, [(middle(device.fingers[0]), bar) for device in active])
     for name, device in row:
         if name == "D":
-            dummy(supply, device, rail + 0.4)
-    return devices[-1].right + inset, devices[0].top + inset
+            dummy(nets["supply"], device, rail if pmos else rail + 0.4, "bottom" if pmos else "top")
+
+    # resistors lying side by side in height at the row's end, supply ends on one bar into the rail
+    width = float(SIZE[nets["resistors"][0]]["w"][:-1])
+    spread = max(0.0, (width + 0.9 - (source_level["B"] - source_level["A"])) / 2)
+    x_res = devices[-1].right + 2.6
+    supply_bar = None
+    tops = []
+    for letter, name, source in zip("AB", nets["resistors"], nets["sources"]):
+        level = source_level[letter]
+        centre = level - spread if letter == "A" else level + spread
+        inner, outer = resistor(name, x_res, centre - width / 2, rotate=True)
+        group = [device for name, device in row if name == letter]
+        strap(source, [device.strips[0] for device in group], level, half, right=inner.right)
+        plate(source, inner.left - 1.2, level - half, inner.right, level + half, "m1", "m3")
+        plate(nets["supply"], outer.left, outer.bottom + 0.05, outer.right + 1.6, outer.top - 0.05, "m1", "m3")
+        supply_bar = (outer.left, outer.right + 1.6)
+        tops.append((centre - width / 2 - 0.2, centre + width / 2 + 0.2))
+    if pmos:
+        reach = (min(low for low, _ in tops) + 0.3, tap_y + 1 + RAIL)
+    else:
+        reach = (-RAIL, max(high for _, high in tops) - 0.3)
+    plate(nets["supply"], supply_bar[0], reach[0], supply_bar[1], reach[1], "m1", "m3")
+    right = supply_bar[1] + 0.5
+    if pmos:
+        return right, tap_y + 1 + WELL
+    return right, max(bar + 0.2, max(high for _, high in tops)) + 0.3
 
 
 def well_row(devices, x0, y, y0, level):
@@ -240,28 +369,107 @@ def well_row(devices, x0, y, y0, level):
     return placed
 
 
+def pmos_cascodes_height():
+    return WELL + 1 + GAP + finger_height("xpdcasc") + WELL
+
+
 def pmos_cascodes(x0, y):
     y0 = y + WELL + 1 + GAP
-    level = {net: y0 + offset for net, offset in
-             (("DP", 1.0), ("DPS", 1.8), ("DPC", 2.6), ("ZN", 4.2), ("ZNC", 5.8), ("ZNS", 6.6))}
+    level = {net: y0 + offset for net, offset in (("DP", 1.0), ("DPC", 2.6), ("ZN", 4.2), ("ZNC", 5.8))}
     cascodes = well_row((("xpdcasc", "DPC", "DP"), ("xpccasc", "ZNC", "ZN")), x0, y, y0, level)
     gate_track("VCP", cascodes, cascodes[0].top + 0.43)
-    x = cascodes[-1].right + WELL + 1.5
-    for k, (name, net) in enumerate((("xrpdiode", "DPS"), ("xrpcopy", "ZNS"))):
-        left, right = resistor(name, x + 0.61, y0 + 5.0 * k, rotate=True)
-        track(net, level[net], [(left.center().x, level[net])])
-        track("VDD", y0 + 3.4 + 4.0 * k, [(right.center().x, y0 + 3.4 + 4.0 * k)])
-    return right.right + 0.4, cascodes[0].top + WELL
+    return cascodes[-1].right + WELL, cascodes[0].top + WELL
 
 
-def pmos_stage(x0, y):
+def x_stage(x0, y):
+    """xnx split about xnloop with dummies, then xpx's two wells about xploop's, on one X strap.
+
+    Both groups share the row height, so the two X levels run straight through both, and the
+    X port sits on the Metal3 bar that joins them between the groups.
+    """
     y0 = y + WELL + 1 + GAP
-    level = levels(y0, ["VDD", "A", "Y", "B", "X", "DN"])
-    bias, loop, stage = well_row((("xpsource", "VDD", "A"), ("xploop", "Y", "B"), ("xpx", "X", "DN")),
-                                 x0, y, y0, level)
-    gate_track("B", [loop, stage], stage.top + 0.43)
-    gate_track("VBP", [bias], stage.top + 1.23)
-    return stage.right + WELL, stage.top + 1.43
+    height = finger_height("xnx")
+    x_levels = (y0 + height / 4, y0 + 3 * height / 4)
+    level = dict(zip(["DP", "A", "Y", "B", "DN"], [y0 + height / 2 + 0.66 * k for k in range(-2, 3)]))
+    drains = {"nmos": {"X": "DP", "L": "A"}, "pmos": {"X": "DN", "L": "B"}}
+    sources = {"X": "X", "L": "Y"}
+    x_strips = []
+
+    # nmos group on a ptap strip
+    row, x = [], x0 + 0.5
+    for letter, fingers in pattern(X_NMOS):
+        device = Mos(X_DEVICES["nmos"][letter], x, y0, fingers=fingers)
+        row.append((letter, device))
+        for finger in device.fingers:
+            mark("xstage_n", letter, middle(finger), y0 + height / 2)
+        x = device.right + SPACE
+    rail = tap("ptap1", "VSS", row[0][1].x, row[-1][1].right, y + WELL)
+    track("VSS", rail, [(row[-1][1].right - 0.4, rail)])
+    active = [device for letter, device in row if letter != "D"]
+    bar = gate("A", active)
+    track("A", bar, [(middle(finger), bar) for device in active for finger in device.fingers])
+    for letter, device in row:
+        if letter == "D":
+            dummy("VSS", device, rail + 0.4)
+        elif letter == "X":
+            x_strips += device.strips[0::2]
+            track(drains["nmos"][letter], level["DP"], [(x, level["DP"]) for x in device.strips[1::2]])
+        else:
+            sd(device, sources[letter], drains["nmos"][letter], level)
+    gap_left = row[-1][1].right
+
+    # pmos groups, one well each
+    x = gap_left + 2 * WELL + WELL_GAP
+    wells = []
+    for letter, fingers in pattern(X_PMOS):
+        device = Mos(X_DEVICES["pmos"][letter], x, y0, fingers=fingers)
+        body = sources[letter]
+        well_tap = own_well(body, [device], y)
+        sources_to(body, device, well_tap + 0.4)
+        for finger in device.fingers:
+            mark("xstage_p", letter, middle(finger), y0 + height / 2)
+        if letter == "X":
+            x_strips += device.strips[0::2]
+            track(drains["pmos"][letter], level["DN"], [(x, level["DN"]) for x in device.strips[1::2]])
+        else:
+            sd(device, sources[letter], drains["pmos"][letter], level)
+        wells.append(device)
+        x = device.right + 2 * WELL + WELL_GAP
+    bar = gate("B", wells)
+    track("B", bar, [(middle(finger), bar) for device in wells for finger in device.fingers])
+
+    # x strap: two levels through both groups, joined on Metal3 between them, port on the join
+    for x_level in x_levels:
+        strap("X", x_strips, x_level, 0.8)
+    join = (gap_left + wells[0].x) / 2
+    box("m3", join - 1.0, x_levels[0] - 0.8, join + 1.0, x_levels[1] + 0.8, "X")
+    square("m3pin", join, (x_levels[0] + x_levels[1]) / 2, 0.4)
+    top.shapes(layout.layer(*LAYER["m3text"])).insert(db.DText("X", join, (x_levels[0] + x_levels[1]) / 2))
+    return wells[-1].right + WELL, bar + 0.2 + WELL
+
+
+def bias_pair(x0, y):
+    """The loop's two bias sources, xnsink on a ptap and xpsource in a well of its own.
+
+    Each source takes its supply on a Metal5 strap straight from its rail. Through the trunks a
+    millivolt of drop would move the loop current, and with it R_i, by about one percent.
+    """
+    y0 = y + WELL + 1 + GAP
+    sink = Mos("xnsink", x0 + 0.5, y0)
+    rail = tap("ptap1", "VSS", sink.x - 0.2, sink.right + 0.2, y + WELL)
+    sources_to("VSS", sink, rail + 0.4)
+    track("B", y0 + 1.0, [(x, y0 + 1.0) for x in sink.strips[1::2]])
+    source = Mos("xpsource", sink.right + 2 * WELL + WELL_GAP + 1.0, y0)
+    well_tap = own_well("VDD", [source], y)
+    sources_to("VDD", source, well_tap + 0.4)
+    track("A", y0 + 4.0, [(x, y0 + 4.0) for x in source.strips[1::2]])
+    gate_track("VBN", [sink], sink.top + 0.43)
+    gate_track("VBP", [source], source.top + 0.43)
+    for net, device, centre in (("VSS", sink, rail), ("VDD", source, well_tap)):
+        plate(net, device.x, centre - 0.4, device.right, centre + 0.4, "m1", "m5")
+        middle_x = (device.x + device.right) / 2
+        supply_straps.append((net, middle_x - 1.5, middle_x + 1.5, centre - 0.4, centre + 0.4))
+    return source.right + WELL, source.top + 0.63 + WELL
 
 
 def bypass_caps(x0, y):
@@ -277,49 +485,26 @@ def bypass_caps(x0, y):
     box("m5", xa + side / 2 - 1, y, xa + side / 2 + 1, ya - 0.6, "Y")
     via("Y", xa + side / 2, y + 0.5, "m2", "m5")
     track("Y", y + 0.5, [(xa + side / 2, y + 0.5)], contact=False)
-    for net, island, plate, yc in (("A", x0, xa, ya + 5), ("B", xb + side + 1.2, xb + side, ya + side - 5)):
+    for net, island, plate_x, yc in (("A", x0, xa, ya + 5), ("B", xb + side + 1.2, xb + side, ya + side - 5)):
         box("m5", island, yc - 1, island + 2, yc + 1, net)
-        box("tm1", min(island, plate - 1), yc - 1, max(island + 2, plate + 1), yc + 1, net)
+        box("tm1", min(island, plate_x - 1), yc - 1, max(island + 2, plate_x + 1), yc + 1, net)
         square("topvia1", island + 1.2, yc, 0.42)
         via(net, island + 0.45, yc, "m2", "m5")
         track(net, yc, [(island + 0.45, yc)], contact=False)
     return xb + side + 3.2, ya + side + 0.6
 
 
-def nmos_stage(x0, y):
-    y0 = y + 1 + GAP
-    level = levels(y0, ["B", "A", "Y", "X", "DP"])
-    sink = Mos("xnsink", x0 + 0.5, y0)
-    loop = Mos("xnloop", sink.right + SPACE, y0)
-    stage = Mos("xnx", loop.right + SPACE, y0)
-    rail = tap("ptap1", "VSS", x0 + 0.3, stage.right, y)
-    track("VSS", rail, [(stage.right - 0.4, rail)])
-    sources_to("VSS", sink, rail + 0.4)
-    track("B", level["B"], [(x, level["B"]) for x in sink.strips[1::2]])
-    sd(loop, "Y", "A", level)
-    sd(stage, "X", "DP", level)
-    gate_track("A", [loop, stage], stage.top + 0.43)
-    gate_track("VBN", [sink], stage.top + 1.23)
-    return stage.right + 0.3, stage.top + 1.43
-
-
 def nmos_cascodes(x0, y):
     y0 = y + 1 + GAP
-    level = {net: y0 + offset for net, offset in
-             (("DN", 1.0), ("DNS", 1.8), ("DNC", 2.6), ("ZP", 4.2), ("ZPC", 5.8), ("ZPS", 6.6))}
+    level = {net: y0 + offset for net, offset in (("DN", 1.0), ("DNC", 2.6), ("ZP", 4.2), ("ZPC", 5.8))}
     first = Mos("xndcasc", x0 + 0.5, y0)
     second = Mos("xnccasc", first.right + SPACE, y0)
     sd(first, "DNC", "DN", level)
     sd(second, "ZPC", "ZP", level)
     gate_track("VCN", [first, second], first.top + 0.43)
-    x = second.right + 1.5
-    for k, (name, net) in enumerate((("xrndiode", "DNS"), ("xrncopy", "ZPS"))):
-        left, right = resistor(name, x + 0.61, y0 + 5.0 * k, rotate=True)
-        track(net, level[net], [(left.center().x, level[net])])
-        box("m1", right.left, y + 0.5, right.right, right.top, "VSS")
-    rail = tap("ptap1", "VSS", x0 + 0.3, right.right + 0.4, y)
-    track("VSS", rail, [(right.right, rail)])
-    return right.right + 0.7, first.top + 0.63
+    rail = tap("ptap1", "VSS", x0 + 0.3, second.right + 0.2, y)
+    track("VSS", rail, [(second.right, rail)])
+    return second.right + 0.5, first.top + 0.63
 
 
 # gain mirror column, nmos half at the bottom
@@ -353,7 +538,8 @@ def mirror_half(kind, x0, y):
         near, far = (upper, lower) if nmos else (lower, upper)
         device = Mos(unit, x, y0, centre=True)
         devices.append(device)
-        legend.extend([(letter, x, y0 + height / 2), (res_letter, x, body + length / 2)])
+        mark(f"mirror_{kind[0]}", letter, x, y0 + height / 2)
+        mark(f"mirror_{kind[0]}_resistor", res_letter, x, body + length / 2)
         net = supply if letter == "D" else f"{kind}{k}"
         edge = device.y - 0.3 if nmos else device.top + 0.3
         box("m1", device.strips[0] - 0.08, min(edge, near.center().y),
@@ -382,8 +568,7 @@ def mirror_half(kind, x0, y):
     box("nwell", devices[0].x - WELL, y, devices[-1].right + WELL, y0 + height + WELL)
     top_rail = body + length + 1.2
     box("m1", x0 + 0.5, top_rail - 0.5, right - 0.5, top_rail + 0.5, "VDD")
-    track("VDD", top_rail, [(x0 + 1.0, top_rail)])
-    return right, top_rail + 0.5
+    return right, top_rail
 
 
 def mirror_cascodes_n(x0, rail):
@@ -419,50 +604,103 @@ def mirror_cascodes_p(x0, y):
     return inner.top + WELL
 
 
-# floorplan
+# floorplan: gain mirror on the left, trunk channel, conveyor on the right, supply rails along both edges
+
+mirror_left = 0.5
+mirror_right, rail = mirror_half("nmos", mirror_left, 0)
+y = mirror_cascodes_n(mirror_left, rail)
+y = mirror_cascodes_p(mirror_left, y + 1.0)
+_, top_rail = mirror_half("pmos", mirror_left, y + WELL_GAP)
+
+channel = mirror_right + 1.0
+trunk, x = {}, channel
+for net in TRUNKS:
+    pitch = SUPPLY_TRUNK if net in ("VDD", "VSS") else WIDE_TRUNK + 0.4 if net in WIDE_NETS else TRUNK_PITCH
+    trunk[net] = x + pitch / 2
+    x += pitch
+conveyor = x + 0.5
 
 columns = []
-x, y = copy_row("pmos", 0, 0)
+x, y = copy_row("nmos", conveyor, 0)
 columns.append(x)
-for band, gap in ((pmos_cascodes, WELL_GAP), (pmos_stage, WELL_GAP), (bypass_caps, 1.0),
-                  (nmos_stage, 1.0), (nmos_cascodes, 0.6)):
-    x, y = band(0, y + gap)
+for band, gap in ((nmos_cascodes, 0.6), (x_stage, 1.0)):
+    x, y = band(conveyor, y + gap)
     columns.append(x)
-x, y = copy_row("nmos", 0, y + 0.6)
+x, caps_top = bypass_caps(conveyor, y + 1.0)
 columns.append(x)
+x, bias_top = bias_pair(x + 1.0, y + 2.0)
+columns.append(x)
+lower_top = max(caps_top, bias_top)
 
-channel = max(columns) + 1.0
-trunk = {net: channel + k * TRUNK_PITCH for k, net in enumerate(TRUNKS)}
-x0 = channel + len(TRUNKS) * TRUNK_PITCH + 0.5
+copy_y = top_rail - 0.5 - copy_row_height("pmos")
+cascode_y = copy_y - WELL_GAP - pmos_cascodes_height()
+if cascode_y < lower_top + WELL_GAP:
+    raise RuntimeError(f"the conveyor column is {lower_top + WELL_GAP - cascode_y:.2f} um too tall")
+x, _ = pmos_cascodes(conveyor, cascode_y)
+columns.append(x)
+x, _ = copy_row("pmos", conveyor, copy_y)
+columns.append(x)
+right_edge = max(columns)
 
-_, rail = mirror_half("nmos", x0, 0)
-y = mirror_cascodes_n(x0, rail)
-y = mirror_cascodes_p(x0, y + 1.0)
-mirror_half("pmos", x0, y + WELL_GAP)
+# supply rails, with the ports over the mirror
+for net, y1, y2, metal_from in (("VSS", -RAIL, -0.3, 0.1), ("VDD", top_rail, top_rail + RAIL, top_rail - 0.5)):
+    box("m1", mirror_left - 0.5, min(y1, metal_from), right_edge, max(y2, metal_from), net)
+    plate(net, mirror_left - 0.5, y1, right_edge, y2, "m1", "m5")
+    for strap_net, x1, x2, low, high in supply_straps:
+        if strap_net == net:
+            box("m5", x1, min(low, y1), x2, max(high, y2), net)
+    centre = (mirror_left + mirror_right) / 2
+    square("m3pin", centre, (y1 + y2) / 2, 0.4)
+    top.shapes(layout.layer(*LAYER["m3text"])).insert(db.DText(net, centre, (y1 + y2) / 2))
+
 
 # tracks, trunks and port labels
-# a track that would cross another net's Metal2 track in the channel moves up to Metal4
-spans, taken = {}, {"m2": [], "m4": []}
+# a track that would cross another net's Metal2 moves up to Metal4
+
+def clear(layer, shape, net):
+    region = db.Region(shape.enlarged(0.25, 0.25).to_itype(layout.dbu))
+    return not any(other != net and on == layer and not found.interacting(region).is_empty()
+                   for (on, other), found in wires.items())
+
+
+def trunk_half(net):
+    if net in ("VDD", "VSS"):
+        return SUPPLY_TRUNK / 2 - 0.2
+    return WIDE_TRUNK / 2 if net in WIDE_NETS else 0.2
+
+
+spans = {}
 for net, y, xs in tracks:
     pins, xs = xs, xs + [trunk[net]]
-    shape = db.DBox(min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
-    clear = shape.enlarged(0.25, 0.25)
-    layer = next((layer for layer in ("m2", "m4")
-                  if not any(other != net and clear.overlaps(used) for other, used in taken[layer])), None)
-    if layer is None:
-        raise RuntimeError(f"no free metal for the {net} track at y = {y:g}")
-    taken[layer].append((net, shape))
-    box(layer, shape.left, shape.bottom, shape.right, shape.top, net)
-    if layer == "m2":
-        via(net, trunk[net], y, "m2", "m3")
+    half = WIDE_NETS.get(net, TRACK) / 2
+    shape = db.DBox(min(xs) - 0.2, y - half, max(xs) + 0.2, y + half)
+    if clear("m2", shape, net):
+        layer = "m2"
+    elif clear("m4", shape, net) and all(clear("m3", db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2), net)
+                                         for x in pins + [trunk[net]]):
+        layer = "m4"
     else:
-        via(net, trunk[net], y, "m3", "m4")
+        blocking = sorted({f"{other} on {on}" for (on, other), found in wires.items() if other != net
+                           and on in ("m2", "m3", "m4") and not found.interacting(
+                               db.Region(shape.enlarged(0.25, 0.25).to_itype(layout.dbu))).is_empty()})
+        raise RuntimeError(f"no free metal for the {net} track at y = {y:g}, blocked by {', '.join(blocking)}")
+    box(layer, shape.left, shape.bottom, shape.right, shape.top, net)
+    reach = trunk_half(net)
+    if layer == "m2":
+        plate(net, trunk[net] - reach, y - half, trunk[net] + reach, y + half, "m2", "m3")
+    else:
+        plate(net, trunk[net] - reach, y - half, trunk[net] + reach, y + half, "m3", "m4")
         for x in pins:
-            via(net, x, y, "m2", "m4")
+            plate(net, x - 0.2, y - half, x + 0.2, y + half, "m2", "m4")
     spans.setdefault(net, []).append(y)
 for net, ys in spans.items():
-    half = 0.3 if net in ("VDD", "VSS") else 0.2
-    box("m3", trunk[net] - half, min(ys) - 0.2, trunk[net] + half, max(ys) + 0.2, net)
+    half = trunk_half(net)
+    low, high = min(ys) - 0.2, max(ys) + 0.2
+    if net == "VSS":
+        low = -RAIL
+    if net == "VDD":
+        high = top_rail + RAIL
+    box("m3", trunk[net] - half, low, trunk[net] + half, high, net)
 for net in PORTS:
     y = spans[net][0]
     square("m3pin", trunk[net], y, 0.4)
@@ -487,7 +725,8 @@ layout.write(path)
 
 def picture(path):
     from klayout import lay
-    for letter, x, y in legend:
+    layout.clear_layer(layout.layer(*UNIT_LAYER))
+    for _, letter, x, y in units:
         text = db.DText(letter, x, y)
         text.size, text.halign, text.valign = 1.4, db.DText.HAlignCenter, db.DText.VAlignCenter
         top.shapes(layout.layer(255, 0)).insert(text)

@@ -14,6 +14,14 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+GATPOLY = (5, 0)
+VIAS = {
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
+    "TopVia2": (133, 0),
+}
 METALS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -83,6 +91,28 @@ def flat(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def missing_layers(layout, cell):
+    """Measured layers that the GDS lacks although other layers show they were drawn.
+
+    A metal must be there when a via lands on it from below or above, and Activ when a Cont
+    lies off GatPoly. A block without TopMetal2 and TopVia2 simply does not use it.
+    """
+    def drawn(layer):
+        return not flat(layout, cell, layer).is_empty()
+
+    needs = {
+        "Activ": not (flat(layout, cell, CONT) - flat(layout, cell, GATPOLY)).is_empty(),
+        "Metal1": drawn(VIAS["Via1"]),
+        "Metal2": drawn(VIAS["Via1"]) or drawn(VIAS["Via2"]),
+        "Metal3": drawn(VIAS["Via2"]) or drawn(VIAS["Via3"]),
+        "Metal4": drawn(VIAS["Via3"]) or drawn(VIAS["Via4"]),
+        "Metal5": drawn(VIAS["Via4"]),
+        "TopMetal2": drawn(VIAS["TopVia2"]),
+    }
+    layers = dict(METALS, Activ=ACTIV)
+    return [name for name, needed in needs.items() if needed and not drawn(layers[name])]
+
+
 def lu_b(layout, cell):
     """LU.b: the parts of N+ Activ in PWell that lie more than LU_B from every ptap.
 
@@ -150,6 +180,9 @@ def wide_spacing(layout, cell, rule, layer, space, width, run):
 def check(path, cell_name=None):
     """Every violation of the rules in the GDS at path, in the order of RULES."""
     layout, cell = load(path, cell_name)
+    missing = missing_layers(layout, cell)
+    if missing:
+        raise RulesError(f"{path} has no {', '.join(missing)}, which its other layers need, so it cannot be measured")
     violations = lu_b(layout, cell)
     for rule in WIDE_RULES:
         violations += wide_spacing(layout, cell, *rule)

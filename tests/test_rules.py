@@ -223,3 +223,34 @@ def test_two_top_cells_need_a_name(tmp_path):
     path = write(tmp_path / "core.gds", ptap(0, 0), cells=("core", "spare"))
     assert rules.main([str(path)]) == 2
     assert rules.main([str(path), "core"]) == 0
+
+
+def via_stack(x, y):
+    """Metal1 to Metal3 with the two vias between them, 1 um square at x, y."""
+    square = (x, y, x + 1, y + 1)
+    cut = (x + 0.4, y + 0.4, x + 0.59, y + 0.59)
+    return [(rules.METALS["Metal1"], square), (rules.VIAS["Via1"], cut), (rules.METALS["Metal2"], square),
+            (rules.VIAS["Via2"], cut), (rules.METALS["Metal3"], square)]
+
+
+@pytest.mark.parametrize("lost", ["Metal1", "Metal2", "Metal3"])
+def test_a_gds_without_a_measured_layer_fails(tmp_path, lost):
+    shapes = ptap(0, 0) + via_stack(5, 5)
+    path = write(tmp_path / "core.gds", [shape for shape in shapes if shape[0] != rules.METALS[lost]])
+    with pytest.raises(rules.RulesError, match=lost):
+        rules.check(str(path))
+    result = run(path)
+    assert result.returncode == 2
+    assert lost in result.stderr and "total" not in result.stdout
+
+
+def test_a_gds_without_activ_under_its_contacts_fails(tmp_path):
+    path = write(tmp_path / "core.gds", [shape for shape in ptap(0, 0) if shape[0] != ACTIV])
+    result = run(path)
+    assert result.returncode == 2
+    assert "Activ" in result.stderr
+
+
+def test_a_complete_via_stack_passes(tmp_path):
+    path = write(tmp_path / "core.gds", ptap(0, 0) + via_stack(5, 5))
+    assert rules.main([str(path)]) == 0

@@ -1,0 +1,145 @@
+"""Centroids of the matched groups in the drawn core, read back from its GDS."""
+import os
+import re
+import shutil
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "core.py"
+UNIT_LAYER = (235, 0)
+TOLERANCE = 0.005  # um, half the 0.01 um grid the rows are drawn on
+
+# group: the two sides whose centroids must coincide
+GROUPS = {
+    "mirror_n": ("A", "B"),
+    "mirror_p": ("A", "B"),
+    "mirror_n_resistor": ("A", "B"),
+    "mirror_p_resistor": ("A", "B"),
+    "copy_n": ("A", "B"),
+    "copy_p": ("A", "B"),
+    "xstage_n": ("X", "L"),
+    "xstage_p": ("X", "L"),
+}
+
+
+def schematic_sizes():
+    sizes = {}
+    for name in ("ccii", "gain_mirror"):
+        for line in (ROOT / "cells" / f"{name}.sp").read_text().splitlines():
+            words = line.split(";")[0].split()
+            if words and words[0].startswith("x"):
+                sizes[words[0]] = dict(word.split("=") for word in words if "=" in word)
+    return sizes
+
+
+def draw(script, gds, tmp):
+    """Runs a copy of the layout script into gds; klayout and the kit must be there."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not os.environ.get("PDK_ROOT") or not kit.is_dir():
+        pytest.fail("the IHP SG13G2 kit is not under PDK_ROOT")
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=str(tmp))
+    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not Path(gds).is_file():
+        pytest.fail(f"the layout script failed:\n{result.stdout}{result.stderr}")
+    return gds
+
+
+def units(gds):
+    """(group, letter) -> list of (x, y) of every unit label in the top cell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    found = defaultdict(list)
+    index = layout.find_layer(*UNIT_LAYER)
+    if index is None:
+        return found
+    shapes = layout.cell("core").begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            text = shape.dtext.transformed(shapes.dtrans())
+            group, letter = text.string.split()
+            found[group, letter].append((text.x, text.y))
+        shapes.next()
+    return found
+
+
+def offsets(found):
+    """group -> (dx, dy) from the second side's centroid to the first's."""
+    result = {}
+    for group, (first, second) in GROUPS.items():
+        if not found[group, first] or not found[group, second]:
+            raise AssertionError(f"{group}: no {first} or no {second} units labelled")
+        centres = []
+        for letter in (first, second):
+            points = found[group, letter]
+            centres.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
+        result[group] = (centres[0][0] - centres[1][0], centres[0][1] - centres[1][1])
+    return result
+
+
+def off_centre(found):
+    return {group: offset for group, offset in offsets(found).items()
+            if abs(offset[0]) > TOLERANCE or abs(offset[1]) > TOLERANCE}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("layout")
+    return units(draw(SCRIPT, tmp / "core.gds", tmp))
+
+
+def test_every_matched_group_shares_its_centroid(drawn):
+    assert off_centre(drawn) == {}
+
+
+def test_unit_counts_follow_the_schematic(drawn):
+    sizes = schematic_sizes()
+    count = {prefix: sum(1 for name in sizes if re.fullmatch(prefix + r"\d+", name))
+             for prefix in ("xni", "xno", "xpi", "xpo")}
+    expected = {
+        ("mirror_n", "A"): count["xni"], ("mirror_n", "B"): count["xno"],
+        ("mirror_p", "A"): count["xpi"], ("mirror_p", "B"): count["xpo"],
+        ("mirror_n_resistor", "A"): count["xni"], ("mirror_n_resistor", "B"): count["xno"],
+        ("mirror_p_resistor", "A"): count["xpi"], ("mirror_p_resistor", "B"): count["xpo"],
+        ("copy_n", "A"): int(sizes["xndiode"]["ng"]), ("copy_n", "B"): int(sizes["xncopy"]["ng"]),
+        ("copy_p", "A"): int(sizes["xpdiode"]["ng"]), ("copy_p", "B"): int(sizes["xpcopy"]["ng"]),
+        ("xstage_n", "X"): int(sizes["xnx"]["ng"]), ("xstage_n", "L"): int(sizes["xnloop"]["ng"]),
+        ("xstage_p", "X"): int(sizes["xpx"]["ng"]), ("xstage_p", "L"): int(sizes["xploop"]["ng"]),
+    }
+    assert {key: len(drawn[key]) for key in expected} == expected
+
+
+def test_every_row_has_dummies_at_both_ends(drawn):
+    for group in ("mirror_n", "mirror_p", "copy_n", "copy_p", "xstage_n"):
+        row = sorted(((x, letter) for (name, letter), points in drawn.items() if name == group
+                      for x, _ in points))
+        assert row[0][1] == "D" and row[-1][1] == "D", group
+
+
+# two neighbouring units of one pattern exchanged, each in a scratch copy of the script
+SWAPS = [
+    ("MIRROR", "D B A B A B B A B B A B A B D", "D A B B A B B A B B A B A B D", ["mirror_n", "mirror_p"]),
+    ("COPY", "D A B B A A B B A A B B A A B B A D", "D B A B A A B B A A B B A A B B A D", ["copy_n", "copy_p"]),
+    ("X_NMOS", "D 4X 2L 4X D", "D 2L 4X 4X D", ["xstage_n"]),
+    ("X_PMOS", "6X 3L 6X", "3L 6X 6X", ["xstage_p"]),
+]
+
+
+@pytest.mark.parametrize("name, pattern, swapped, groups", SWAPS, ids=[swap[0] for swap in SWAPS])
+def test_a_swap_of_two_units_is_caught(tmp_path, name, pattern, swapped, groups):
+    text = SCRIPT.read_text()
+    line = f'{name} = "{pattern}"'
+    assert text.count(line) == 1, f"the script no longer holds {line}"
+    script = tmp_path / "core.py"
+    script.write_text(text.replace(line, f'{name} = "{swapped}"'))
+    found = units(draw(script, tmp_path / "core.gds", tmp_path))
+    assert sorted(off_centre(found)) == sorted(groups + [f"{group}_resistor" for group in groups
+                                                         if group.startswith("mirror")])
