@@ -1,13 +1,20 @@
 * fixture shared by the boxkey testbenches
 
+* servo mode, 1 for EN high and 0 for EN low
+.param en=1
+
 * measured biquad, on its own supply
 vdd1 vdd1 0 {vdd}
 vcm1 vcms1 0 {vdd/2}
 rcm1 vcms1 vcm1 50
-xdut in out vcm1 vdd1 0 boxkey
+ven1 ens1 0 {en*vdd}
+ren1 ens1 en1 10k
+xdut in out vcm1 en1 vdd1 0 boxkey
 
-* next biquad as the load, with its own supply and mid-rail
+* next biquad as the load, with its own supply and mid-rail, servo on
 vdd2 vdd2 0 {vdd}
 vcm2 vcms2 0 {vdd/2}
 rcm2 vcms2 vcm2 50
-xload out out2 vcm2 vdd2 0 boxkey
+ven2 ens2 0 {vdd}
+ren2 ens2 en2 10k
+xload out out2 vcm2 en2 vdd2 0 boxkey

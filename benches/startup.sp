@@ -1,19 +1,23 @@
 Boxkey bias start-up after supply ramps of 1 us and 100 us
 .include cells/boxkey.sp
 
-* supply, mid-rail and source dc ramp together
+* supply, mid-rail, EN and source dc ramp together
 .param tramp=1u
 vdd1 vdd1 0 pwl(0 0 {tramp} {vdd})
 vcm1 vcms1 0 pwl(0 0 {tramp} {vdd/2})
 rcm1 vcms1 vcm1 50
+ven1 ens1 0 pwl(0 0 {tramp} {vdd})
+ren1 ens1 en1 10k
 vsrc src 0 pwl(0 0 {tramp} {vdd/2})
 rs src in 500
-xdut in out vcm1 vdd1 0 boxkey
+xdut in out vcm1 en1 vdd1 0 boxkey
 
 vdd2 vdd2 0 pwl(0 0 {tramp} {vdd})
 vcm2 vcms2 0 pwl(0 0 {tramp} {vdd/2})
 rcm2 vcms2 vcm2 50
-xload out out2 vcm2 vdd2 0 boxkey
+ven2 ens2 0 pwl(0 0 {tramp} {vdd})
+ren2 ens2 en2 10k
+xload out out2 vcm2 en2 vdd2 0 boxkey
 
 * replica of the reference resistor, so the current is read with this corner's resistance
 vreplica nreplica 0 0.13
