@@ -94,15 +94,15 @@ def flat(layout, cell, layer):
 def missing_layers(layout, cell):
     """Measured layers that the GDS lacks although other layers show they were drawn.
 
-    A metal must be there when a via lands on it from below or above, and Activ when a Cont
-    lies off GatPoly. A block without TopMetal2 and TopVia2 simply does not use it.
+    A metal must be there when a via or contact lands on it from below or above, and Activ when
+    a Cont lies off GatPoly. A block without TopMetal2 and TopVia2 simply does not use it.
     """
     def drawn(layer):
         return not flat(layout, cell, layer).is_empty()
 
     needs = {
         "Activ": not (flat(layout, cell, CONT) - flat(layout, cell, GATPOLY)).is_empty(),
-        "Metal1": drawn(VIAS["Via1"]),
+        "Metal1": drawn(CONT) or drawn(VIAS["Via1"]),
         "Metal2": drawn(VIAS["Via1"]) or drawn(VIAS["Via2"]),
         "Metal3": drawn(VIAS["Via2"]) or drawn(VIAS["Via3"]),
         "Metal4": drawn(VIAS["Via3"]) or drawn(VIAS["Via4"]),

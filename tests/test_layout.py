@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "core.py"
 UNIT_LAYER = (235, 0)
+ACTIV, POLY_RES = (1, 0), (128, 0)
 TOLERANCE = 0.005  # um, half the 0.01 um grid the rows are drawn on
 
 # group: the two sides whose centroids must coincide
@@ -52,21 +53,33 @@ def draw(script, gds, tmp):
     return gds
 
 
-def units(gds):
-    """(group, letter) -> list of (x, y) of every unit label in the top cell."""
+def units(gds, stray=None):
+    """(group, letter) -> list of (x, y) of every unit label in the top cell.
+
+    A label must sit on Activ, or on PolyRes for a resistor, or the centroids would say
+    nothing about the devices; labels that do not are added to stray when it is given.
+    """
     layout = db.Layout()
     layout.read(str(gds))
     found = defaultdict(list)
     index = layout.find_layer(*UNIT_LAYER)
     if index is None:
         return found
-    shapes = layout.cell("core").begin_shapes_rec(index)
+    top = layout.cell("core")
+    under = {}
+    for name, layer in (("device", ACTIV), ("resistor", POLY_RES)):
+        layer_index = layout.find_layer(*layer)
+        under[name] = db.Region(top.begin_shapes_rec(layer_index)).merged() if layer_index is not None else db.Region()
+    shapes = top.begin_shapes_rec(index)
     while not shapes.at_end():
         shape = shapes.shape()
         if shape.is_text():
-            text = shape.dtext.transformed(shapes.dtrans())
+            text = shape.text.transformed(shapes.trans())
             group, letter = text.string.split()
-            found[group, letter].append((text.x, text.y))
+            found[group, letter].append((text.x * layout.dbu, text.y * layout.dbu))
+            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            if stray is not None and spot.inside(under["resistor" if group.endswith("resistor") else "device"]).is_empty():
+                stray.append(text.string)
         shapes.next()
     return found
 
@@ -91,9 +104,20 @@ def off_centre(found):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def gds(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("layout")
-    return units(draw(SCRIPT, tmp / "core.gds", tmp))
+    return draw(SCRIPT, tmp / "core.gds", tmp)
+
+
+@pytest.fixture(scope="module")
+def drawn(gds):
+    return units(gds)
+
+
+def test_every_label_sits_on_its_device(gds):
+    stray = []
+    units(gds, stray)
+    assert stray == []
 
 
 def test_every_matched_group_shares_its_centroid(drawn):
@@ -143,3 +167,18 @@ def test_a_swap_of_two_units_is_caught(tmp_path, name, pattern, swapped, groups)
     found = units(draw(script, tmp_path / "core.gds", tmp_path))
     assert sorted(off_centre(found)) == sorted(groups + [f"{group}_resistor" for group in groups
                                                          if group.startswith("mirror")])
+
+
+def test_a_label_off_its_device_is_caught(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    top.shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 2, 2))
+    top.shapes(layout.layer(*POLY_RES)).insert(db.DBox(10, 0, 12, 8))
+    for text, x, y in (("copy_n A", 1, 1), ("copy_n B", 5, 1), ("mirror_n_resistor A", 11, 4),
+                       ("mirror_n_resistor B", 1, 1)):
+        top.shapes(layout.layer(*UNIT_LAYER)).insert(db.DText(text, x, y))
+    layout.write(str(tmp_path / "core.gds"))
+    stray = []
+    units(tmp_path / "core.gds", stray)
+    assert sorted(stray) == ["copy_n B", "mirror_n_resistor B"]

@@ -114,7 +114,8 @@ def test_a_run_that_overlaps_only_in_part(tmp_path):
 def ptap(x, y):
     """A contacted p+ substrate tie, 1 um square, with its lower left corner at x, y."""
     return [(ACTIV, (x, y, x + 1, y + 1)), (PSD, (x - 0.1, y - 0.1, x + 1.1, y + 1.1)),
-            (CONT, (x + 0.42, y + 0.42, x + 0.58, y + 0.58))]
+            (CONT, (x + 0.42, y + 0.42, x + 0.58, y + 0.58)),
+            (rules.METALS["Metal1"], (x + 0.35, y + 0.35, x + 0.65, y + 0.65))]
 
 
 def nplus(side, near, far, well=None):
@@ -249,6 +250,13 @@ def test_a_gds_without_activ_under_its_contacts_fails(tmp_path):
     result = run(path)
     assert result.returncode == 2
     assert "Activ" in result.stderr
+
+
+def test_a_gds_without_metal1_over_its_contacts_fails(tmp_path):
+    path = write(tmp_path / "core.gds", [shape for shape in ptap(0, 0) if shape[0] != rules.METALS["Metal1"]])
+    result = run(path)
+    assert result.returncode == 2
+    assert "Metal1" in result.stderr and "total" not in result.stdout
 
 
 def test_a_complete_via_stack_passes(tmp_path):
