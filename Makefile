@@ -71,8 +71,10 @@ transients: setup layout
 	$(PYTHON) doc/results/transients.py
 
 # f_p, q_p and R_i with Magic's wire resistance against the C-only sign-off netlist, in doc/results/wire_resistance.md
+# the run folder holds the scratch configurations, so it must lie outside the repository
+WIRE_RUN ?= $(or $(TMPDIR),/tmp)/boxkey-wire-resistance
 wire-resistance: setup layout
-	$(PYTHON) doc/results/wire_resistance.py
+	$(PYTHON) doc/results/wire_resistance.py --out $(WIRE_RUN)
 
 # doc/datasheet.rst, its plots and the readme's results, from the last sign-off run and the records
 datasheet: setup
