@@ -250,10 +250,10 @@ def main(arguments=None):
         "Series wire",
         "-----------",
         "",
-        "Read from the extracted netlist with wire resistance. Each figure is the resistance between the device "
-        "pins on a net (joined) and the resistor or port at its other end. A degeneration path counts both legs, "
-        "source to resistor and resistor to the supply port. A mean difference of 1 ohm between a mirror's input "
-        "and output units moves its ratio by about 0.013 %.",
+        "Read from the extracted netlist with wire resistance. Each figure is the mean drop at the device pins "
+        "on a net, per ampere shared equally by those pins, against the resistor or port at the other end. "
+        "A degeneration path counts both legs, source to resistor and resistor to the supply port. A mean "
+        "difference of 1 ohm between a mirror's input and output units moves its ratio by about 0.013 %.",
         "",
         "| Path | Wire (ohm) |",
         "|---|---|",
