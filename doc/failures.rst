@@ -118,6 +118,9 @@ Two nets' tracks at one height
 Pole at 17.08 MHz with the extracted core
    Met in the ac testbench on the extracted core at tt, with the network predistorted from the schematic. The schematic's transistors carry the kit's pre_layout estimate of overlap and fringe capacitance, which is larger than what the drawn core carries, so the extracted conveyor lags less and the pole rose above 16.91 MHz. The network was predistorted again from the extracted core (16.58 MHz in signoff run signoff/boxkey.toml).
 
+Wire resistance of the first drawn core
+   Met in a simulation with Magic's wire resistance (a scratch copy of the configurations with parasitics = "rc"), which the C-only sign-off does not run. q_p fell by 5.4 % at tt because the X node, the copies' degeneration and the supplies were reached through narrow wire and single vias. The core was rewired with short, wide straps and via arrays, and doc/results/wire_resistance.md now records the change at tt and slow_hot_low_r.
+
 X-stage current read from a device that the extraction renames
    The core testbench read the X-stage current from a schematic device, which reads zero on the extracted core, so every run was voided. The current is now read across the PMOS copy diode's degeneration resistor, with a replica resistor in the testbench giving the corner's resistance.
 

@@ -86,4 +86,6 @@ The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen
 
 `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml and rewrites doc/results/crossings.md.
 
+`make wire-resistance WIRE_RUN=DIR` simulates the ac testbench at tt and slow_hot_low_r and the core testbench at tt twice, on the C-only extraction of the core and on one with Magic's wire resistance, and writes doc/results/wire_resistance.md. DIR takes the scratch configurations and must lie outside the repository.
+
 The design, the predistortion record and its departures from the paper are in doc/design_note.rst, the faults found in the plan in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
