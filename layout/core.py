@@ -32,9 +32,11 @@ UNIT_PITCH = 3.0  # gain mirror column, set by the 2 um resistors
 TRUNK_PITCH = 1.0
 SUPPLY_TRUNK = 2.0
 TRACK = 0.38  # Metal2 tracks stay under 0.39 um, out of the wide-line spacing of M2.e
-# the cascodes' source nets carry the unit currents, and their drop sets the units' drain voltage,
-# so input and output units would differ in vds through channel-length modulation
-WIDE_NETS = {"NIC": 0.8, "NOC": 0.8, "PIC": 0.8, "POC": 0.8, "DPC": 0.8, "ZNC": 0.8, "DNC": 0.8, "ZPC": 0.8}
+# the gain mirror's cascode sources carry the summed unit currents, and their drop sets the units'
+# drain voltage, so on 0.38 um tracks input and output units differ in vds and alpha_I moves by
+# 0.07 % with wire resistance. The copies' cascode sources stay narrow, because widening them
+# only adds capacitance.
+WIDE_NETS = {"NIC": 0.8, "NOC": 0.8, "PIC": 0.8, "POC": 0.8}
 WIDE_TRUNK = 1.6
 RAIL = 3.0  # supply rails along the top and bottom edges
 CUT, CUT_SPACE, CUT_ARRAY_SPACE, CUT_MARGIN = 0.19, 0.22, 0.29, 0.06  # V1.b1 and Vn.b1 above 3 x 3
@@ -168,14 +170,28 @@ class Placed:
         return sorted(found, key=lambda shape: (shape.left, shape.bottom))
 
 
+def mos_params(name, fingers=None):
+    size = SIZE[name]
+    ng = int(size["ng"])
+    w = f"{float(size['w'][:-1]) / ng * fingers:g}u" if fingers else size["w"]
+    kind = "pmosHV" if name.startswith("xp") else "nmosHV"
+    return kind, {"w": w, "l": size["l"], "ng": fingers or ng}
+
+
+def activ_width(name, fingers=None):
+    """Width of a transistor before it is placed; the kit reuses the variant when it is placed."""
+    kind, params = mos_params(name, fingers)
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("SG13_dev PCells not found: KLAYOUT_PATH must name the kit's klayout folder")
+    return cell.dbbox_per_layer(layout.layer(*LAYER["activ"])).width()
+
+
 class Mos(Placed):
     """Transistor with its Activ corner at (x, y); strips and fingers in um."""
     def __init__(self, name, x, y, fingers=None, centre=False):
-        size = SIZE[name]
-        ng = int(size["ng"])
-        w = f"{float(size['w'][:-1]) / ng * fingers:g}u" if fingers else size["w"]
-        kind = "pmosHV" if name.startswith("xp") else "nmosHV"
-        super().__init__(kind, {"w": w, "l": size["l"], "ng": fingers or ng}, x, y, centre=centre)
+        kind, params = mos_params(name, fingers)
+        super().__init__(kind, params, x, y, centre=centre)
         self.strips = [strip.center().x for strip in self.shapes("m1")]
         self.fingers = [(finger.left, finger.right) for finger in self.shapes("poly")]
         activ = max(self.shapes("activ"), key=lambda shape: shape.area())
@@ -608,8 +624,13 @@ def mirror_cascodes_p(x0, y):
 
 mirror_left = 0.5
 mirror_right, rail = mirror_half("nmos", mirror_left, 0)
-y = mirror_cascodes_n(mirror_left, rail)
-y = mirror_cascodes_p(mirror_left, y + 1.0)
+
+# cascode rows against the channel, which keeps Z, ZN, ZP and the cascode sources short
+width = sum(activ_width(*part) for part in (("xnci", 2), ("xnci",), ("xnco",), ("xnco", 2))) + 3 * SPACE
+y = mirror_cascodes_n(mirror_right - 1.0 - width, rail)
+width = (sum(activ_width(*part) for part in (("xpci", 2), ("xpci",), ("xpco",), ("xpco", 2)))
+         + 2 * SPACE + 4 * WELL + WELL_GAP)
+y = mirror_cascodes_p(mirror_right - 0.5 - width, y + 1.0)
 _, top_rail = mirror_half("pmos", mirror_left, y + WELL_GAP)
 
 channel = mirror_right + 1.0
