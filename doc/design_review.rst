@@ -145,8 +145,8 @@ The first landed schematic was read device by device and simulated at the four l
    * - 25
      - Wire resistance moved the filter where the C-only sign-off could not see it. With Magic's wire resistance the first drawn core gave q_p 3.85 against 4.07 at tt and R_i 266 Ω against 240 Ω, because X reached xnx and xpx, 36 µm apart, through about 43 Ω, each copy's 300 Ω degeneration had 54 Ω to 58 Ω of wire in series, and the supplies entered through single vias.
      - High
-     - xnx and xpx lie side by side on a short strap with the X port on it, every supply and degeneration path has via arrays, each copy's resistor sits at the end of its row, and the supplies enter on stacked rails. X now reaches its devices through 0.28 Ω and each copy through 5.5 Ω to 8.6 Ω including its supply leg.
-     - doc/results/wire_resistance.md (make wire-resistance), where q_p moves by -0.32 % at tt and -0.73 % at slow_hot_low_r with wire resistance.
+     - xnx and xpx lie side by side on a short strap with the X port on it, every supply and degeneration path has via arrays, each copy's resistor sits at the end of its row, and the supplies enter on stacked rails. X now reaches its devices through 0.28 Ω and each copy through 5.4 Ω to 10.0 Ω including its supply leg, with diode and copy within 0.6 Ω.
+     - doc/results/wire_resistance.md (make wire-resistance), where q_p moves by -0.15 % at tt and -0.57 % at slow_hot_low_r with wire resistance.
    * - 26
      - Nothing checked the drawn arrangement, so an exchange of two units passed DRC, LVS and every fault. xnloop sat beside xnx with no interdigitation or dummies, xploop and xpx lay in separate wells off centre, and layout/rules.py passed a GDS with a layer missing.
      - Medium

@@ -121,6 +121,9 @@ Pole at 17.08 MHz with the extracted core
 Wire resistance of the first drawn core
    Met in a simulation with Magic's wire resistance (a scratch copy of the configurations with parasitics = "rc"), which the C-only sign-off does not run. q_p fell by 5.4 % at tt because the X node, the copies' degeneration and the supplies were reached through narrow wire and single vias. The core was rewired with short, wide straps and via arrays, and doc/results/wire_resistance.md now records the change at tt and slow_hot_low_r.
 
+Output capacitance of the rewired core
+   Met in the ac and core testbenches at tt on the first rewired layout. C_o rose from 38.3 fF to 42.6 fF and q_p fell from 4.012 to 3.928, because the gain mirror's cascode rows sat at the far end of the mirror column, about 25 µm from the trunk channel, and the cascode sources of the copies were widened as well. The cascode rows now sit against the channel and only the mirror's cascode sources are wide (C_o 39.0 fF, q_p 4.002).
+
 X-stage current read from a device that the extraction renames
    The core testbench read the X-stage current from a schematic device, which reads zero on the extracted core, so every run was voided. The current is now read across the PMOS copy diode's degeneration resistor, with a replica resistor in the testbench giving the corner's resistance.
 
