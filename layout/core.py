@@ -179,7 +179,7 @@ def mos_params(name, fingers=None):
 
 
 def activ_width(name, fingers=None):
-    """Width of a transistor before it is placed; the kit reuses the variant when it is placed."""
+    """Width of a transistor before it is placed. Placing it later reuses the same PCell variant."""
     kind, params = mos_params(name, fingers)
     cell = layout.create_cell(kind, "SG13_dev", params)
     if cell is None:
