@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature transients datasheet layout layout_plot rules
+.PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature transients wire-resistance datasheet layout layout_plot rules
 
 all: filter
 
@@ -69,6 +69,12 @@ temperature: setup layout
 # EN rising, a 2 Vpp burst and a supply step at three corners, recorded in doc/results/transients.md
 transients: setup layout
 	$(PYTHON) doc/results/transients.py
+
+# f_p, q_p and R_i with Magic's wire resistance against the C-only sign-off netlist, in doc/results/wire_resistance.md
+# the run folder holds the scratch configurations, so it must lie outside the repository
+WIRE_RUN ?= $(or $(TMPDIR),/tmp)/boxkey-wire-resistance
+wire-resistance: setup layout
+	$(PYTHON) doc/results/wire_resistance.py --out $(WIRE_RUN)
 
 # doc/datasheet.rst, its plots and the readme's results, from the last sign-off run and the records
 datasheet: setup
