@@ -37,11 +37,16 @@ meas tran final_offset avg vos from=310u to=320u
 let settle_error = abs(vos-idle_offset)
 let burst_error = abs(vos-final_offset)
 meas tran t_settle when settle_error=1e-3 fall=last from=2u to=160u
-meas tran t_recover when burst_error=1e-3 fall=last from=170u to=320u
+
+* the output's own recovery is read at 1 % of the burst's 1 V amplitude, and the integrator's
+* wind-up at 1 mV
+meas tran t_recover when burst_error=10e-3 fall=last from=170u to=320u
+meas tran t_burst_settle when burst_error=1e-3 fall=last from=170u to=320u
 let raw_offset_mv = 1000*raw_offset
 let idle_offset_mv = 1000*idle_offset
 let en_settle_us = 1e6*(t_settle-2e-6)
-let burst_recover_us = 1e6*(t_recover-170e-6)
-print raw_offset_mv idle_offset_mv en_settle_us burst_recover_us
+let overload_recover_us = 1e6*(t_recover-170e-6)
+let burst_settle_us = 1e6*(t_burst_settle-170e-6)
+print raw_offset_mv idle_offset_mv en_settle_us overload_recover_us burst_settle_us
 .endc
 .end

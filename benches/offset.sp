@@ -10,12 +10,12 @@ option numdgt=10
 
 * offset and servo current at the operating point
 op
-let vos_mv = 1000*(v(out)-v(vcm1))
+let offset_mv = 1000*(v(out)-v(vcm1))
 let iz_ua = 1e6*(@n.xdut.xservo.xpc.nsg13_hv_pmos[ids]-@n.xdut.xservo.xnc.nsg13_hv_nmos[ids])
 let iz_range_ua = 1e6*(@n.xdut.xservo.xt3.nsg13_hv_nmos[ids]+@n.xdut.xservo.xt4.nsg13_hv_nmos[ids])
-let servo_use_pct = 100*abs(iz_ua)/iz_range_ua
+let use_pct = 100*abs(iz_ua)/iz_range_ua
 let vout_op = v(out)
-print vos_mv iz_ua iz_range_ua servo_use_pct
+print iz_ua iz_range_ua
 
 * a failed operating point falls back to a transient one and can leave the bias
 * off, so a short run from it must show OUT at rest and the bias at 10 uA
@@ -25,5 +25,15 @@ let drift = abs(v(out)-op1.vout_op)
 let out_drift_mv = 1000*vecmax(drift)
 let bias_ua = 1e6*@n.xdut.xbias.xmn1.nsg13_hv_nmos[ids][length(time)-1]
 print out_drift_mv bias_ua
+
+* the offset and the servo's use are withheld from a run that is not at rest or not biased,
+* so every row on them fails there, mismatch samples included
+if out_drift_mv <= 0.1 & bias_ua >= 5 & bias_ua <= 20
+  let vos_mv = op1.offset_mv
+  let servo_use_pct = op1.use_pct
+  print vos_mv servo_use_pct
+else
+  echo offset: the operating point is not at rest or the bias is not at its design current
+end
 .endc
 .end

@@ -1,33 +1,75 @@
-Servo loading at Z near the pole frequency
+Servo loading at Z near the pole frequency, its transconductances and its supply power
 .include cells/bias.sp
 .include cells/servo.sp
 
 .param en=1
 vdd1 vdd1 0 {vdd}
 xbias vdd1 0 vbn vbp vcn vcp bias
+vservo vservo 0 {vdd}
 vcm1 vcms1 0 {vdd/2}
 rcm1 vcms1 vcm1 50
 ven1 ens1 0 {en*vdd}
 ren1 ens1 en1 10k
-xservo sense vcm1 z en1 vbn vbp vcn vcp vdd1 0 servo
+xservo sense vcm1 z en1 vbn vbp vcn vcp vservo 0 servo
 
-* the filter's dc transimpedance from Z to OUT closes the loop, and the choke keeps it
-* off Z at the test frequency, so Z sees the servo alone
-lchoke z sense 1
-rtrans sense vcm1 8.44k
-iprobe 0 z dc 0 ac 1
+* z is held at mid-rail, and its current sets sense through the filter's dc transimpedance
+* from z to out. the 1 kF capacitor puts that loop's pole far below 10 hz, so every ac sweep
+* sees the servo open
+vz z 0 dc {vdd/2} ac 0
+hloop loop vcm1 vz 8.44k
+rloop loop slow 1
+cloop slow vcm1 1k
+vsense sense slow dc 0 ac 1
+
+* replica of the integrating capacitor, for its value at this corner
+vcint cint 0 dc 0 ac 1
+xcreplica cint 0 cap_cmim w=81.6u l=81.6u
 
 .control
+set wr_singlescale
+set wr_vecnames
 option numdgt=10
-ac lin 1 16.58meg 16.58meg
-let y = 1/v(z)
-let z_load_us = 1e6*real(y)
-let z_load_ff = 1e15*imag(y)/(2*pi*16.58e6)
+
+* supply power
+op
+let servo_power_mw = -1e3*v(vservo)*vservo#branch
+let vint_mv = 1e3*(v(xservo.vint)-v(vcm1))
+let tail_ua = 1e6*(@n.xservo.xt1b.nsg13_hv_pmos[ids]+@n.xservo.xt2b.nsg13_hv_pmos[ids])
+print servo_power_mw vint_mv tail_ua
+
+* from sense to the integrator and to z, per volt at sense
+ac dec 50 10 10meg
+let vint = v(xservo.vint)
+let iz = vz#branch
+let cint_pf = -1e12*imag(vcint#branch)/(2*pi*frequency)
+meas ac c_int_pf find cint_pf at=3e3
+print c_int_pf
+wrdata servo_gm.txt vint iz
+
+* admittance at z
+alter @vsense[acmag]=0
+alter @vz[acmag]=1
+ac dec 200 100k 1g
+let yz = -vz#branch
+let gz = real(yz)
+let cz = imag(yz)/(2*pi*frequency)
+meas ac gz_s find gz at=16.58meg
+meas ac cz_f find cz at=16.58meg
+let z_load_us = 1e6*gz_s
+let z_load_ff = 1e15*cz_f
 print z_load_us z_load_ff
+wrdata servo_z.txt yz
+
+* en low
 alterparam en=0
 reset
+op
+let servo_power_off_mw = -1e3*v(vservo)*vservo#branch
+print servo_power_off_mw
+alter @vsense[acmag]=0
+alter @vz[acmag]=1
 ac lin 1 16.58meg 16.58meg
-let y = 1/v(z)
+let y = -vz#branch
 let z_load_off_us = 1e6*real(y)
 let z_load_off_ff = 1e15*imag(y)/(2*pi*16.58e6)
 print z_load_off_us z_load_off_ff

@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import ac, noise
 from measure.common import MeasureError, read_wrdata
-from model import conveyor, network
+from model import conveyor, network, servo
 from model.equations import Design
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -186,12 +186,13 @@ def ground(frequency, matrix, node, f_at):
     return value.real, value.imag / (2.0 * math.pi * f_at)
 
 
-def model_pole(drawn, r_source, core_frequency, alpha, zx, yz, net_frequency, matrix):
-    """The network's pole from this corner's drawn network and conveyor.
+def model_pole(drawn, r_source, core_frequency, alpha, zx, yz, net_frequency, matrix, servo_frequency, servo_yz):
+    """The network's pole from this corner's drawn network, conveyor and servo.
 
     The node admittances depend on frequency (the buffer's input turns
     negative in real part), so they are read at the model's own f_p, found
-    by a few passes from 1/(2*pi*R*C).
+    by a few passes from 1/(2*pi*R*C). The servo's admittance at Z adds to
+    the conveyor's output.
     """
     f_max = FIT_SPAN / (2.0 * math.pi * drawn["r"] * drawn["c"])
     alpha_dc, tau, tau_pole, residue = conveyor.fit_lag(core_frequency, alpha, f_max)
@@ -201,7 +202,7 @@ def model_pole(drawn, r_source, core_frequency, alpha, zx, yz, net_frequency, ma
         g_x, c_x = ground(net_frequency, matrix, "x", f_estimate)
         g_n1, c_n1 = ground(net_frequency, matrix, "n1", f_estimate)
         g_z, c_z = ground(net_frequency, matrix, "z", f_estimate)
-        output = conveyor.at(core_frequency, yz, f_estimate)
+        output = conveyor.at(core_frequency, yz, f_estimate) + conveyor.at(servo_frequency, servo_yz, f_estimate)
         design = Design(
             r=drawn["r"], c=drawn["c"], m=drawn["m"], n=drawn["n"], r_i=r_i, l_i=l_i,
             c_o=output.imag / (2.0 * math.pi * f_estimate) + c_z, g_o=output.real + g_z,
@@ -215,6 +216,23 @@ def model_pole(drawn, r_source, core_frequency, alpha, zx, yz, net_frequency, ma
     else:
         raise BenchError("the model's f_p did not settle against the node admittances")
     return design, f_p, q_p, residue
+
+
+def servo_corner(transimpedance, folder, log):
+    """The servo's transconductances, its capacitor and the high-pass corner they give.
+
+    Z's current reaches OUT through the filter's transimpedance, about R/n
+    times the buffer's gain, so the loop closes at that times K, with
+    K = -Gm_out Gm_in/C_int.
+    """
+    printed = figures(log)
+    if "c_int_pf" not in printed:
+        raise BenchError("the servo load testbench printed no c_int_pf")
+    sweep = read_wrdata(folder / "servo_gm.txt", real=("frequency",), complex_=("vint", "iz"), minimum_points=20)
+    gm_out, gm_in_over_c = servo.transconductances(sweep["frequency"], sweep["vint"], sweep["iz"])
+    c_int = printed["c_int_pf"] * 1e-12
+    corner, phase = servo.highpass_corner(transimpedance, -gm_out * gm_in_over_c)
+    return {"gm_out": gm_out, "gm_in": gm_in_over_c * c_int, "c_int": c_int, "f_hp": corner, "phase": phase}
 
 
 def measure(environment):
@@ -232,9 +250,17 @@ def measure(environment):
     if not np.array_equal(core["frequency"], output["frequency"]):
         raise BenchError("the core testbench's two sweeps differ")
 
+    servo_folder, servo_log = simulate("servo_load", "benches/servo_load.sp", environment)
+    load = read_wrdata(servo_folder / "servo_z.txt", real=("frequency",), complex_=("yz",), minimum_points=20)
+    plant_folder, _ = simulate("servo_plant", "benches/servo_plant.sp", environment)
+    plant = read_wrdata(plant_folder / "servo_plant.txt", real=("frequency",), complex_=("zt",), minimum_points=20)
+    transimpedance = conveyor.at(plant["frequency"], plant["zt"], servo.READ_AT).real
+    loop = servo_corner(transimpedance, servo_folder, servo_log)
+
     r_source = source_resistance(ROOT / "benches" / "ac.sp")
     design, f_model, q_model, residue = model_pole(drawn, r_source, core["frequency"], core["alpha"], core["zx"],
-                                                   output["yz"], net_frequency, matrix)
+                                                   output["yz"], net_frequency, matrix, load["frequency"], load["yz"])
+    servo_load = conveyor.at(load["frequency"], load["yz"], f_model)
 
     filter_folder, _ = simulate("ac", "benches/ac.sp", environment)
     simulated = ac.measure(filter_folder, None)
@@ -242,6 +268,12 @@ def measure(environment):
 
     noise_folder, _ = simulate("noise", "benches/noise.sp", environment)
     output_noise = noise.measure(noise_folder, None)
+
+    _, highpass_log = simulate("servo", "benches/servo.sp", environment)
+    highpass = figures(highpass_log)
+    for name in ("f_hp_khz", "servo_phase_deg"):
+        if name not in highpass:
+            raise BenchError(f"the servo testbench printed no {name}")
 
     return {
         "fp_err_pct": error_pct(f_model, f_sim),
@@ -268,6 +300,17 @@ def measure(environment):
         "cx_ff": design.c_x * 1e15,
         "cn1_ff": design.c_n1 * 1e15,
         "gn1_us": design.g_n1 * 1e6,
+        "servo_gz_us": servo_load.real * 1e6,
+        "servo_cz_ff": servo_load.imag / (2.0 * math.pi * f_model) * 1e15,
+        "servo_gmout_us": loop["gm_out"] * 1e6,
+        "servo_gmin_us": loop["gm_in"] * 1e6,
+        "servo_cint_pf": loop["c_int"] * 1e12,
+        "servo_zt_kohm": transimpedance / 1e3,
+        "model_fhp_khz": loop["f_hp"] / 1e3,
+        "sim_fhp_khz": highpass["f_hp_khz"],
+        "fhp_err_pct": error_pct(loop["f_hp"] / 1e3, highpass["f_hp_khz"]),
+        "model_servo_phase_deg": loop["phase"],
+        "sim_servo_phase_deg": highpass["servo_phase_deg"],
         "noise_uvrms": output_noise["noise_uvrms"],
         "noise_1mhz_nv": output_noise["noise_1mhz_nv"],
         "noise_fp_nv": output_noise["noise_fp_nv"],

@@ -25,30 +25,33 @@ def integration_rate(frequency, admittance, at=READ_AT):
     return rate.real
 
 
-def highpass_corner(r_over_n, rate):
+def highpass_corner(transimpedance, rate):
     """f_hp in Hz and the phase of OUT/IN there in degrees.
 
-    Current at Z reaches N1 through R/n, so the loop gain is R/n K/s and OUT/IN
-    is s/(s + R/n K). A servo of the wrong sign has K < 0, its pole lies in the
-    right half plane, and OUT/IN then reads -45 degrees at the same |f|.
+    Current at Z reaches OUT through a transimpedance Z_t (R/n, times the
+    buffer's gain), so the loop gain is Z_t K/s and OUT/IN is s/(s + Z_t K).
+    A servo of the wrong sign has K < 0, its pole lies in the right half
+    plane, and OUT/IN then reads -45 degrees at the same |f|.
     """
-    if r_over_n <= 0.0:
-        raise ValueError("R/n must be positive")
+    if transimpedance <= 0.0:
+        raise ValueError("the transimpedance from Z to OUT must be positive")
     if rate == 0.0:
         raise ValueError("the servo has no integration rate")
-    corner = r_over_n * abs(rate) / (2.0 * math.pi)
+    corner = transimpedance * abs(rate) / (2.0 * math.pi)
     return corner, math.copysign(45.0, rate)
 
 
 def transconductances(frequency, vint, current, at=READ_AT):
     """Gm_out = I_Z/V_INT and Gm_in/C_int = s V_INT/V_OUT, each at one frequency.
 
-    Both sweeps are per volt at the servo's input.
+    Both sweeps are per volt at the servo's input. Gm_in/C_int keeps its sign,
+    which a crossed input pair turns negative, and -Gm_out Gm_in/C_int is then
+    the integration rate K.
     """
     gain = conveyor.at(frequency, vint, at)
     output = conveyor.at(frequency, current, at)
     if gain == 0.0:
         raise ValueError(f"the integrator node does not move at {at:g} Hz")
     gm_out = (output / gain).real
-    gm_in_over_c = abs(gain) * 2.0 * math.pi * at
+    gm_in_over_c = (2j * math.pi * at * gain).real
     return gm_out, gm_in_over_c

@@ -14,11 +14,11 @@ REPLICAS = [
 ]
 
 
-def size(path, name):
+def size(path, name, kind="rppd"):
     for line in (ROOT / path).read_text().splitlines():
         words = line.split(";")[0].split()
         if words and words[0] == name:
-            assert "rppd" in words, f"{path}: {name} is not an rppd resistor"
+            assert kind in words, f"{path}: {name} is not a {kind} device"
             return {key: value for key, value in (word.split("=") for word in words if "=" in word)
                     if key in ("w", "l")}
     raise AssertionError(f"{path}: no instance {name}")
@@ -27,6 +27,10 @@ def size(path, name):
 @pytest.mark.parametrize("bench, replica, cell, resistor", REPLICAS)
 def test_replica_matches_its_resistor(bench, replica, cell, resistor):
     assert size(bench, replica) == size(cell, resistor)
+
+
+def test_capacitor_replica_matches_the_servo_capacitor():
+    assert size("benches/servo_load.sp", "xcreplica", "cap_cmim") == size("cells/servo.sp", "xcint", "cap_cmim")
 
 
 def test_missing_instance_fails():

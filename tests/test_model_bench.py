@@ -246,7 +246,7 @@ def test_source_resistor_of_the_ac_testbench(tmp_path):
 KNOWN = dict(r=7370.0, n=0.873, c=1e-12, m=0.6, r_in=12.8e3, r_s=500.0, alpha=-1.6063, delay=0.607e-9,
              pole=0.677e-9, r_i=239.7, l_i=44.7e-9, c_o=48.2e-15, g_o=0.55e-6,
              c_ground={"x": 23.5e-15, "n1": 23.6e-15, "z": 4e-15},
-             g_ground={"x": 1e-6, "n1": 8e-6, "z": 0.3e-6})
+             g_ground={"x": 1e-6, "n1": 8e-6, "z": 0.3e-6}, c_servo=5e-15, g_servo=0.3e-6)
 
 
 def known_pole(r_source):
@@ -258,7 +258,9 @@ def known_pole(r_source):
     alpha = conveyor_gain(KNOWN["alpha"], KNOWN["delay"], KNOWN["pole"])
     zx = KNOWN["r_i"] + s * KNOWN["l_i"]
     yz = KNOWN["g_o"] + s * KNOWN["c_o"]
-    _, f_p, q_p, _ = bench.model_pole(drawn, r_source, FREQUENCY, alpha, zx, yz, FREQUENCY, matrix)
+    servo_yz = KNOWN["g_servo"] + s * KNOWN["c_servo"]
+    _, f_p, q_p, _ = bench.model_pole(drawn, r_source, FREQUENCY, alpha, zx, yz, FREQUENCY, matrix, FREQUENCY,
+                                      servo_yz)
     return f_p, q_p
 
 
@@ -266,7 +268,8 @@ def expected_pole(r_source):
     """The same pole built by hand, every admittance in its place."""
     return network.pole(Design(
         r=KNOWN["r"], c=KNOWN["c"], m=KNOWN["m"], n=KNOWN["n"], r_i=KNOWN["r_i"], l_i=KNOWN["l_i"],
-        c_o=KNOWN["c_o"] + KNOWN["c_ground"]["z"], g_o=KNOWN["g_o"] + KNOWN["g_ground"]["z"],
+        c_o=KNOWN["c_o"] + KNOWN["c_ground"]["z"] + KNOWN["c_servo"],
+        g_o=KNOWN["g_o"] + KNOWN["g_ground"]["z"] + KNOWN["g_servo"],
         alpha=KNOWN["alpha"], tau=KNOWN["delay"], tau_pole=KNOWN["pole"], r_load=r_source + KNOWN["r_in"],
         c_x=KNOWN["c_ground"]["x"], g_x=KNOWN["g_ground"]["x"], c_n1=KNOWN["c_ground"]["n1"],
         g_n1=KNOWN["g_ground"]["n1"]))
@@ -294,3 +297,54 @@ def test_model_pole_sees_the_source_and_the_node_conductances():
         finally:
             KNOWN["g_ground"][node] = saved
         assert abs(q_dropped / q_p - 1.0) > 1e-3, node
+
+
+def test_model_pole_sees_the_servo():
+    # the servo's loading at z at its limits of 5 fF and 0.3 uS, each dropped in turn
+    _, q_p = known_pole(KNOWN["r_s"])
+    for name in ("c_servo", "g_servo"):
+        saved = KNOWN[name]
+        KNOWN[name] = 0.0
+        try:
+            _, q_dropped = known_pole(KNOWN["r_s"])
+        finally:
+            KNOWN[name] = saved
+        assert abs(q_dropped / q_p - 1.0) > 2e-3, name
+
+
+
+# the servo's corner from its transconductances and capacitor
+
+def write_servo_sweep(folder, gm_out, gm_in, c_int):
+    frequency = np.logspace(1.0, 7.0, 301)
+    s = 2j * math.pi * frequency
+    vint = gm_in / c_int / (s + 2.0 * math.pi) / (1.0 + s / (2.0 * math.pi * 160e3))
+    current = gm_out * vint
+    lines = ["frequency vint vint iz iz"]
+    for values in zip(frequency, vint, current):
+        lines.append(f"{values[0]:.12e} {values[1].real:.12e} {values[1].imag:.12e} "
+                     f"{values[2].real:.12e} {values[2].imag:.12e}")
+    (folder / "servo_gm.txt").write_text("\n".join(lines) + "\n")
+    return f"c_int_pf = {c_int * 1e12:.9e}\n"
+
+
+@pytest.mark.parametrize("gm_out, gm_in", [(-31e-6, 1.8e-6), (-20e-6, 3.0e-6)])
+def test_servo_corner_known_answer(gm_out, gm_in, tmp_path):
+    log = write_servo_sweep(tmp_path, gm_out, gm_in, 10e-12)
+    loop = bench.servo_corner(8440.0, tmp_path, log)
+    assert loop["gm_out"] == pytest.approx(gm_out, rel=1e-6)
+    assert loop["gm_in"] == pytest.approx(gm_in, rel=1e-3)
+    assert loop["c_int"] == pytest.approx(10e-12, rel=1e-6)
+    assert loop["f_hp"] == pytest.approx(8440.0 * -gm_out * gm_in / 10e-12 / (2.0 * math.pi), rel=1e-3)
+    assert loop["phase"] == 45.0
+
+
+def test_servo_corner_of_a_crossed_pair(tmp_path):
+    log = write_servo_sweep(tmp_path, -31e-6, -1.8e-6, 10e-12)
+    assert bench.servo_corner(8440.0, tmp_path, log)["phase"] == -45.0
+
+
+def test_servo_corner_needs_the_capacitor(tmp_path):
+    write_servo_sweep(tmp_path, -31e-6, 1.8e-6, 10e-12)
+    with pytest.raises(bench.BenchError):
+        bench.servo_corner(8440.0, tmp_path, "")

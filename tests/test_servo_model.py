@@ -61,3 +61,11 @@ def test_transconductances_known_answer(gm_out, rate):
     found_out, found_in = servo.transconductances(FREQUENCY, vint, gm_out * vint)
     assert found_out == pytest.approx(gm_out, rel=1e-9)
     assert found_in == pytest.approx(gm_in_over_c, rel=2e-2)
+
+
+def test_transconductances_of_a_crossed_pair():
+    vint = integrator(3.0e5)
+    found_out, found_in = servo.transconductances(FREQUENCY, vint, -33e-6 * vint)
+    assert found_out == pytest.approx(-33e-6, rel=1e-9)
+    assert found_in == pytest.approx(-3.0e5, rel=2e-2)
+    assert -found_out * found_in == pytest.approx(servo.integration_rate(FREQUENCY, -33e-6 * vint), rel=2e-2)
