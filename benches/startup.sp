@@ -23,12 +23,12 @@ xload out out2 vcm2 en2 vdd2 0 boxkey
 vreplica nreplica 0 0.13
 xrreplica nreplica 0 0 rppd w=1u l=50.5u
 
-* 25 us after each ramp
+* 100 us after each ramp, so the output settles through the servo's loop at every corner
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 5n 26u 0 20n uic
+tran 5n 101u 0 20n uic
 let rref = -0.13/i(vreplica)[length(time)-1]
 let iref = v(xdut.xbias.nref)/rref
 let vsupply = v(vdd1)
@@ -36,7 +36,7 @@ let vout = v(out)
 wrdata startup_1us.txt iref vsupply vout
 alterparam tramp=100u
 reset
-tran 20n 125u 0 50n uic
+tran 20n 200u 0 50n uic
 let rref = -0.13/i(vreplica)[length(time)-1]
 let iref = v(xdut.xbias.nref)/rref
 let vsupply = v(vdd1)
