@@ -153,3 +153,6 @@ Model bench without the source resistance
 
 Fault build lost to a shared temporary file
    With the gain-mirror fault planted twice, signoff rebuilt the two patched layouts side by side, and one build stopped because the kit's PCell loader writes and removes a fixed file under the temporary folder (bondpad_code_pre.py), which the other build had just removed (CI on a fresh clone). `make layout` now gives each run its own temporary folder.
+
+Output settling cut off by the start-up run
+   The start-up testbench ended 25 µs after each supply ramp, shorter than the servo's settling at the slow corners (a loop time constant near 28 µs at slow_hot), so the output's settling time read as the run length at slow_hot and slow_hot_low_r. Both runs now continue 100 µs past the ramp.

@@ -15,9 +15,11 @@ Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz an
                             C*m -- VCM
 ```
 
-The core (conveyor and gain mirror) is drawn and signed off from its extracted layout. The bias, the network and the buffer are schematics.
+The core (conveyor and gain mirror) is drawn and signed off from its extracted layout. The bias, the network, the buffer and the servo are schematics.
 
 The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors.
+
+An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM capacitor and returns a small current at Z, which removes the output offset and makes the section a high-pass below about 7 kHz. EN high turns it on. EN low turns it off, for a DC-coupled section and to read the raw offset.
 
 | Block | File | Ports | View |
 |---|---|---|---|
@@ -27,7 +29,8 @@ The input voltage becomes a current in R_in and enters X, which the conveyor hol
 | core | cells/core.sp | Y X Z VBN VBP VCN VCP VDD VSS | drawn, layout/core.py |
 | rc_net | cells/rc_net.sp | IN X N1 Z VCM VSS | schematic |
 | buffer | cells/buffer.sp | IN OUT VBN VBP VDD VSS | schematic |
-| boxkey | cells/boxkey.sp | IN OUT VCM VDD VSS | schematic |
+| servo | cells/servo.sp | OUT VCM Z EN VBN VBP VCN VCP VDD VSS | schematic |
+| boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | schematic |
 
 ## Results
 
@@ -62,7 +65,7 @@ From signoff run signoff/boxkey.toml and signoff/core.toml on the design of comm
 
 The core's own configuration, signoff/core.toml, passes DRC, LVS and the C-only extraction of the drawn core, and holds the core's input resistance R_i to the plan's 200 Ω to 300 Ω at tt, slow_cold and fast_cold.
 
-Every row of the specification and every row of the project's own is met at the five corners, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows are printed: HD3 is met, and the output offset sigma is missed (18.7 mV against 6 mV), as the plan expected, because the DC current left at Z follows the difference of the two mirror halves' ratios. signoff/pending lists what is still open: that stretch row, one listed test miss of the pole fit, and the design target on R_i's tracking of the rppd resistors, missed after three recorded attempts. The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends.
+Every row of the specification and every row of the project's own is met at the five corners, and the verdict of both configurations is SIGNOFF PASS. The two stretch rows are printed: HD3 is met, and in that run the output offset sigma is missed (18.7 mV against 6 mV), as the plan expected, because the DC current left at Z follows the difference of the two mirror halves' ratios. The offset servo, added after that run, brings it to 0.98 mV over the 50 samples at tt (signoff sim of the offset testbench, the same mixed netlist with the servo as a schematic). signoff/pending lists what is still open: one listed test miss of the pole fit, the design target on R_i's tracking of the rppd resistors, missed after three recorded attempts, and the output's return after an overload burst, which takes longer than the burst. The start-up time reads 0 µs because the reference current already lies within 2 % of its final value when the supply ramp ends.
 
 The model bench compares the Python pole model with the whole filter at each corner. In the same run the model's f_p lies within 0.06 % of the transistors and its q_p within 1.1 % (model bench, extracted core). The output noise is an estimate from ngspice .noise. The datasheet, doc/datasheet.rst, gives the electrical characteristics with the response at every corner, f_p and q_p against temperature and supply, the q_p histogram of the 200-sample Monte Carlo, HD3 against amplitude and the noise density. The other crossings of the operating ranges are recorded in doc/results/crossings.md.
 
