@@ -312,7 +312,6 @@ def test_model_pole_sees_the_servo():
         assert abs(q_dropped / q_p - 1.0) > 2e-3, name
 
 
-
 # the servo's corner from its transconductances and capacitor
 
 def write_servo_sweep(folder, gm_out, gm_in, c_int):
