@@ -87,6 +87,8 @@ The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen
 
 `make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, and `make temperature` runs the ac testbench over temperature at three supplies. Each writes its record in doc/results/ with the commit it came from. `make datasheet` regenerates doc/datasheet.rst, its plots in doc/datasheet/ and the results table above from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
 
+`make transients` runs the mode testbench (EN rising with the raw offset on OUT, then a 2 Vpp burst at 2 MHz with the servo on) and the supply step testbench at tt, slow_hot_low_r and fast_cold, and writes doc/results/transients.md. They are too slow for the sign-off.
+
 `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml and rewrites doc/results/crossings.md.
 
 The design, the predistortion record and its departures from the paper are in doc/design_note.rst, the faults found in the plan in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
