@@ -17,6 +17,8 @@ Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz an
 
 The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors. The servo integrates OUT against VCM on a MIM capacitor and drives a small current into Z, which makes the section a high-pass at a few kilohertz below its passband.
 
+An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM capacitor and returns a small current at Z, which removes the output offset and makes the section a high-pass below about 7 kHz. EN high turns it on. EN low turns it off, for a DC-coupled section and to read the raw offset.
+
 | Block | File | Ports | View |
 |---|---|---|---|
 | bias | cells/bias.sp | VDD VSS VBN VBP VCN VCP | schematic |
@@ -25,7 +27,7 @@ The input voltage becomes a current in R_in and enters X, which the conveyor hol
 | core | cells/core.sp | Y X Z VBN VBP VCN VCP VDD VSS | drawn, layout/core.py |
 | rc_net | cells/rc_net.sp | IN X N1 Z VCM VSS | schematic |
 | buffer | cells/buffer.sp | IN OUT VBN VBP VDD VSS | schematic |
-| servo | cells/servo.sp | OUT VCM Z EN VBN VBP VDD VSS | schematic |
+| servo | cells/servo.sp | OUT VCM Z EN VBN VBP VCN VCP VDD VSS | schematic |
 | boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | schematic |
 
 | Pin | Function |
