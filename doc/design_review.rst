@@ -60,8 +60,8 @@ The architecture was read against the specification and the paper by independent
    * - 10
      - The DC current left at Z depends on the difference of the two halves' mirror ratios, about 20 mV sigma at N1, against a 6 mV stretch row.
      - Low
-     - The expected miss of the stretch row is stated, and the 3-sigma shift at Z is part of the headroom.
-     - Row offset_sigma (stretch, printed).
+     - The first release stated the expected miss and kept the 3-sigma shift at Z in the headroom. The offset servo now removes the DC current at Z, and finding 27 corrects the cause (the conveyor's copies give most of it).
+     - Row offset_sigma (stretch) with the servo on.
    * - 11
      - Capacitance at N1 is outside the closed forms. 25 fF moves q_p from 3.37 to 3.16, and 100 fF lowers f_p by 2.2 %.
      - Medium
