@@ -6,7 +6,15 @@ import numpy as np
 from measure.common import MeasureError, distinct, parser, read_wrdata, run
 
 RING_WINDOW = (8.0, 10.0)
+BASELINE_START = 20.0
 MINIMUM_OVERSHOOT = 1e-3
+
+
+def baseline(time, vout, start, end):
+    """Parabola fitted to the output between start and end, on an even grid."""
+    grid = np.linspace(start, end, 400)
+    coefficients = np.polyfit((grid - start) / (end - start), np.interp(grid, time, vout), 2)
+    return lambda at: np.polyval(coefficients, (np.asarray(at) - start) / (end - start))
 
 
 def ring_decay(time, vout, t_step, f_p):
@@ -19,19 +27,22 @@ def ring_decay(time, vout, t_step, f_p):
         raise MeasureError(f"run ends {1e9 * (ring_end - time[-1]):.4g} ns before "
                            f"{RING_WINDOW[1]:g} pole periods after the step")
 
-    # final value over the last pole period, initial value at the step
-    last = time >= time[-1] - period
-    if np.count_nonzero(last) < 4:
-        raise MeasureError("fewer than 4 points in the last pole period")
-    final = np.trapezoid(vout[last], time[last]) / (time[last][-1] - time[last][0])
+    # the servo pulls OUT back towards VCM over tens of microseconds, so the settled value is a
+    # curve fitted well after the ringing has died and extended back, not a constant
+    fit_start = t_step + BASELINE_START * period
+    if time[-1] < fit_start + 4.0 * period:
+        raise MeasureError(f"run ends before {BASELINE_START + 4.0:g} pole periods after the step")
+    if np.count_nonzero(time >= fit_start) < 16:
+        raise MeasureError("fewer than 16 points in the baseline fit")
+    final = baseline(time, vout, fit_start, time[-1])
     initial = float(np.interp(t_step, time, vout))
-    size = final - initial
-    if size == 0.0 or abs(size) < 1e-9 * max(abs(final), abs(initial), 1e-3):
+    size = float(final(ring_end)) - initial
+    if size == 0.0 or abs(size) < 1e-9 * max(abs(initial), 1e-3):
         raise MeasureError("output does not move, no step seen")
     direction = math.copysign(1.0, size)
 
     after = time >= t_step
-    deviation = direction * (vout[after] - final)
+    deviation = direction * (vout[after] - final(time[after]))
     beyond = np.flatnonzero(deviation > 0.0)
     if beyond.size == 0:
         raise MeasureError("no overshoot, ring decay cannot be judged")
@@ -46,8 +57,9 @@ def ring_decay(time, vout, t_step, f_p):
     inside = (time >= ring_start) & (time <= ring_end)
     if np.count_nonzero(inside) < 8:
         raise MeasureError("fewer than 8 points between 8 and 10 pole periods after the step")
-    ends = np.interp([ring_start, ring_end], time, vout)
-    ringing = max(np.abs(vout[inside] - final).max(), np.abs(ends - final).max())
+    ends = np.array([ring_start, ring_end])
+    ringing = max(np.abs(vout[inside] - final(time[inside])).max(),
+                  np.abs(np.interp(ends, time, vout) - final(ends)).max())
     if ringing == 0.0:
         raise MeasureError("ringing is exactly zero, decay undefined")
     return 20.0 * math.log10(ringing / overshoot)

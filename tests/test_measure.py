@@ -473,7 +473,7 @@ def test_tran_missing_file_fails(tmp_path, capsys):
 
 # step
 
-def step_columns(q_p, f_p=16.58e6, t_step=100e-9, size=0.05, periods=14.0):
+def step_columns(q_p, f_p=16.58e6, t_step=100e-9, size=0.05, periods=33.0):
     """Step response of a lowpass biquad, written from its closed form."""
     time = uneven_time(t_step + periods / f_p, 0.05e-9, 0.2e-9)
     omega = 2.0 * math.pi * f_p
@@ -525,6 +525,26 @@ def test_step_later_overshoot_larger_than_first(size, tmp_path, capsys):
     assert values["ring_decay_db"] == pytest.approx(expected_ring_decay(4.0)[0], abs=0.05)
 
 
+@pytest.mark.parametrize("size", [0.05, -0.05])
+@pytest.mark.parametrize("time_constant", [16e-6, 22e-6])
+def test_step_servo_return_is_no_ringing(size, time_constant, tmp_path, capsys):
+    columns = step_columns(4.0, size=size)
+    elapsed = np.clip(columns["time"] - 100e-9, 0.0, None)
+    columns["vout"] = columns["vout"] - size * (1.0 - np.exp(-elapsed / time_constant))
+    write_wrdata(tmp_path / "step.txt", columns)
+    values = measured(step, tmp_path, capsys, "--t-step", "100e-9", "--fp", "16.58e6")
+    assert values["ring_decay_db"] == pytest.approx(expected_ring_decay(4.0)[0], abs=0.25)
+
+
+def test_step_ringing_that_does_not_decay_fails_the_limit_on_a_servo_return(tmp_path, capsys):
+    columns = step_columns(4.0)
+    elapsed = np.clip(columns["time"] - 100e-9, 0.0, None)
+    columns["vout"] = (columns["vout"] - 0.05 * (1.0 - np.exp(-elapsed / 18e-6))
+                       + 0.01 * np.sin(2.0 * math.pi * 16.58e6 * elapsed))
+    write_wrdata(tmp_path / "step.txt", columns)
+    assert measured(step, tmp_path, capsys, "--t-step", "100e-9")["ring_decay_db"] > -20.0
+
+
 def test_step_repeated_time_points(tmp_path, capsys):
     columns = step_columns(4.0)
     rows = np.append(np.arange(30, columns["time"].size, 61), columns["time"].size - 1)
@@ -545,6 +565,10 @@ def step_short_run(path):
     write_wrdata(path, step_columns(4.0, periods=9.0))
 
 
+def step_no_baseline(path):
+    write_wrdata(path, step_columns(4.0, periods=22.0))
+
+
 def step_flat(path):
     columns = step_columns(4.0)
     columns["vout"] = np.full_like(columns["time"], 1.6)
@@ -558,7 +582,7 @@ def step_garbled(path):
     path.write_text("\n".join(text) + "\n")
 
 
-STEP_FAULTS = [step_no_overshoot, step_short_run, step_flat, step_garbled]
+STEP_FAULTS = [step_no_overshoot, step_short_run, step_no_baseline, step_flat, step_garbled]
 
 
 @pytest.mark.parametrize("fault", STEP_FAULTS, ids=lambda fault: fault.__name__)
