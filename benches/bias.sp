@@ -1,16 +1,17 @@
-* bias block testbench: supply ramp start-up and unit currents
+* bias block testbench: supply ramp start-up, unit currents and supply drift
 
 .include cells/bias.sp
 
 * 1 us supply ramp from t = 0
-vdd vdd 0 pwl(0 0 1u {vdd})
+.param supply={vdd}
+vdd vdd 0 pwl(0 0 1u {supply})
 xbias vdd 0 vbn vbp vcn vcp bias
 
 * unit current sources held at mid-supply
-vmid mid 0 pwl(0 0 1u {vdd/2})
+vmid mid 0 pwl(0 0 1u {supply/2})
 vsense_n mid dn 0
 xunit_n dn vbn 0 0 sg13_hv_nmos w=2u l=1u
-vdd_unit vddu 0 pwl(0 0 1u {vdd})
+vdd_unit vddu 0 pwl(0 0 1u {supply})
 vsense_p dp mid 0
 xunit_p dp vbp vddu vddu sg13_hv_pmos w=6u l=1u
 
@@ -48,6 +49,20 @@ if iref_ua < 5 or iref_ua > 20
 end
 
 print iref_ua rref_kohm vbn_v vbp_v vcn_v vcp_v idd_ua t_start_us iunit_n_ua iunit_p_ua
+
+* reference current at both ends of the supply range, each from its own ramp
+alterparam supply=3.0
+reset
+tran 5n 25u
+meas tran vref_low avg v(xbias.nref) from=24u to=25u
+alterparam supply=3.6
+reset
+tran 5n 25u
+meas tran vref_high avg v(xbias.nref) from=24u to=25u
+let iref_3v0_ua = tran2.vref_low/tran1.rref_kohm*1e3
+let iref_3v6_ua = vref_high/tran1.rref_kohm*1e3
+let iref_supply_pct = 100*(iref_3v6_ua - iref_3v0_ua)/iref_3v0_ua
+print iref_3v0_ua iref_3v6_ua iref_supply_pct
 .endc
 
 .end

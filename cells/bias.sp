@@ -1,21 +1,28 @@
-* bias: constant-gm beta multiplier with start-up
+* bias: cascoded constant-gm beta multiplier with start-up
 
 .subckt bias VDD VSS VBN VBP VCN VCP
 
 * reference loop
+* the two mirror outputs are cascoded from VCN and VCP below, so their drains no longer follow the
+* supply. the diodes stay plain, which keeps VBN at the vds of the unit sinks it feeds.
 xmp1 VBP VBP VDD VDD sg13_hv_pmos w=6u l=1u ; pmos unit, sets VBP
-xmp2 VBN VBP VDD VDD sg13_hv_pmos w=5.6u l=1u ; 7 % short of a unit to offset mn1 running at vds = vgs
+xmp2 np2 VBP VDD VDD sg13_hv_pmos w=5.8u l=1u ; 3 % short of a unit to offset xmn2c running at a lower vds than the diode xmn1
+xmp2c VBN VCP np2 np2 sg13_hv_pmos w=6u l=1u ; unit in its own well, like xmp4
 xmn1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=1u ; nmos unit, sets VBN
-xmn2 VBP VBN nref VSS sg13_hv_nmos w=2u l=1u m=4 ; four units, the beta ratio of the loop
+xmn2 nn2 VBN nref VSS sg13_hv_nmos w=2u l=1u m=5 ; five units, the beta ratio that gives 10 uA with the cascodes
+xmn2c VBP VCN nn2 VSS sg13_hv_nmos w=2u l=1u ; unit
 xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.130 V
 
 * cascode gates
-* a unit diode over 0.39 v of rppd at tt, which grows hot like the mirrors' degeneration drops
+* a unit diode over 0.39 v of rppd at tt, which grows hot like the mirrors' degeneration drops.
+* VCP takes its current from VCN rather than VBN, because the loop's pmos cascodes are off until
+* VCP falls, and a VBN-fed VCP would then never leave VDD after a supply ramp.
 xmp3 VCN VBP VDD VDD sg13_hv_pmos w=6u l=1u ; 10 uA
-xmn3 VCN VCN ncn VSS sg13_hv_nmos w=2u l=1u ; unit density, body on VSS like the cascodes
+xmn3 VCN VCN ncn VSS sg13_hv_nmos w=8u l=1u ; unit density, body on VSS like the cascodes
 xrcn ncn VSS VSS rppd w=1u l=150u ; 38.6 kohm
-xmn4 VCP VBN VSS VSS sg13_hv_nmos w=2u l=1u ; 10 uA
-xmp4 VCP VCP ncp ncp sg13_hv_pmos w=6u l=1u ; unit density, own well like the pmos cascodes
+xmn4 VCP VCN ncn4 VSS sg13_hv_nmos w=8u l=1u ; copy of xmn3 with its own resistor, 10 uA
+xrcn4 ncn4 VSS VSS rppd w=1u l=150u ; same as xrcn
+xmp4 VCP VCP ncp ncp sg13_hv_pmos w=24u l=1u ; unit density, own well like the pmos cascodes
 xrcp VDD ncp VSS rppd w=1u l=149u ; 38.6 kohm
 
 * start-up
@@ -30,6 +37,8 @@ xmstart VBP nstart VSS VSS sg13_hv_nmos w=2u l=1u ; pulls VBP down only while VB
 * the loop without mstart
 xcbp VBP VDD cap_cmim w=20u l=20u ; 0.6 pF
 xcbn VBN VSS cap_cmim w=20u l=20u ; 0.6 pF
+xccp VCP VDD cap_cmim w=20u l=20u ; 0.6 pF
+xccn VCN VSS cap_cmim w=20u l=20u ; 0.6 pF
 
 * wire loads
 xcw_vbn VBN VSS cparasitic c=10f
@@ -41,5 +50,8 @@ xcw_ncn ncn VSS cparasitic c=2f
 xcw_ncp ncp VSS cparasitic c=2f
 xcw_nstart nstart VSS cparasitic c=2f
 xcw_npull npull VSS cparasitic c=1f
+xcw_np2 np2 VSS cparasitic c=1f
+xcw_nn2 nn2 VSS cparasitic c=1f
+xcw_ncn4 ncn4 VSS cparasitic c=2f
 
 .ends bias
