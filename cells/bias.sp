@@ -6,11 +6,11 @@
 * the two mirror outputs are cascoded from VCN and VCP below, so their drains no longer follow the
 * supply. the diodes stay plain, which keeps VBN at the vds of the unit sinks it feeds.
 xmp1 VBP VBP VDD VDD sg13_hv_pmos w=6u l=1u ; pmos unit, sets VBP
-xmp2 np2 VBP VDD VDD sg13_hv_pmos w=5.8u l=1u ; 3 % short of a unit to offset xmn2c running at a lower vds than the diode xmn1
+xmp2 np2 VBP VDD VDD sg13_hv_pmos w=5.7u l=1u ; narrow, trims the loop to 10 uA
 xmp2c VBN VCP np2 np2 sg13_hv_pmos w=6u l=1u ; unit in its own well, like xmp4
 xmn1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=1u ; nmos unit, sets VBN
 xmn2 nn2 VBN nref VSS sg13_hv_nmos w=2u l=1u m=5 ; five units, the beta ratio that gives 10 uA with the cascodes
-xmn2c VBP VCN nn2 VSS sg13_hv_nmos w=2u l=1u ; unit
+xmn2c VBP VCN nn2 VSS sg13_hv_nmos w=2u l=1u m=5
 xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.130 V
 
 * cascode gates
@@ -18,11 +18,11 @@ xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.1
 * VCP takes its current from VCN rather than VBN, because the loop's pmos cascodes are off until
 * VCP falls, and a VBN-fed VCP would then never leave VDD after a supply ramp.
 xmp3 VCN VBP VDD VDD sg13_hv_pmos w=6u l=1u ; 10 uA
-xmn3 VCN VCN ncn VSS sg13_hv_nmos w=8u l=1u ; unit density, body on VSS like the cascodes
+xmn3 VCN VCN ncn VSS sg13_hv_nmos w=2u l=1u ; unit density, body on VSS like the cascodes
 xrcn ncn VSS VSS rppd w=1u l=150u ; 38.6 kohm
-xmn4 VCP VCN ncn4 VSS sg13_hv_nmos w=8u l=1u ; copy of xmn3 with its own resistor, 10 uA
+xmn4 VCP VCN ncn4 VSS sg13_hv_nmos w=2u l=1u ; copy of xmn3 with its own resistor, 10 uA
 xrcn4 ncn4 VSS VSS rppd w=1u l=150u ; same as xrcn
-xmp4 VCP VCP ncp ncp sg13_hv_pmos w=24u l=1u ; unit density, own well like the pmos cascodes
+xmp4 VCP VCP ncp ncp sg13_hv_pmos w=6u l=1u ; unit density, own well like the pmos cascodes
 xrcp VDD ncp VSS rppd w=1u l=149u ; 38.6 kohm
 
 * start-up
