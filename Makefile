@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature transients datasheet layout layout_plot rules
+.PHONY: all setup filter plot test pytest signoff crossings monte-carlo margin-mismatch harmonics temperature transients datasheet layout layout_plot rules
 
 all: filter
 
@@ -57,6 +57,10 @@ crossings: setup layout
 # 200 mismatch samples of f_p, q_p and offset at tt, recorded in doc/results/monte_carlo.md
 monte-carlo: setup layout
 	$(PYTHON) doc/results/monte_carlo.py
+
+# the margin testbench on 12 mismatch samples at slow_hot_low_r with the servo on, in doc/results/margin_mismatch.md
+margin-mismatch: setup layout
+	$(PYTHON) doc/results/margin_mismatch.py
 
 # HD3 and gain against tone amplitude and frequency at tt and slow_hot_low_r, in doc/results/harmonics.md
 harmonics: setup layout

@@ -3,27 +3,28 @@
 .subckt bias VDD VSS VBN VBP VCN VCP
 
 * reference loop
-* the two mirror outputs are cascoded from VCN and VCP below, so their drains no longer follow the
-* supply. the diodes stay plain, which keeps VBN at the vds of the unit sinks it feeds.
+* both mirror outputs are cascoded, so neither drain follows the supply. the diodes stay plain,
+* which keeps VBN and VBP at the gate voltages of the unit sources they feed.
 xmp1 VBP VBP VDD VDD sg13_hv_pmos w=6u l=1u ; pmos unit, sets VBP
-xmp2 np2 VBP VDD VDD sg13_hv_pmos w=5.7u l=1u ; narrow, trims the loop to 10 uA
-xmp2c VBN VCP np2 np2 sg13_hv_pmos w=6u l=1u ; unit in its own well, like xmp4
+xmp2 np2 VBP VDD VDD sg13_hv_pmos w=5.7u l=1u ; 5 % short of a unit, trims the loop to 10 uA at tt
+xmp2c VBN VCP np2 np2 sg13_hv_pmos w=6u l=1u ; unit, own well
 xmn1 VBN VBN VSS VSS sg13_hv_nmos w=2u l=1u ; nmos unit, sets VBN
-xmn2 nn2 VBN nref VSS sg13_hv_nmos w=2u l=1u m=5 ; five units, the beta ratio that gives 10 uA with the cascodes
-xmn2c VBP VCN nn2 VSS sg13_hv_nmos w=2u l=1u m=5
+xmn2 nn2 VBN nref VSS sg13_hv_nmos w=2u l=1u m=5 ; five units, the beta ratio of the loop
+xmn2c VBP VCN nn2 VSS sg13_hv_nmos w=2u l=1u m=5 ; density of xmn2, leaves it 0.4 V of vds at tt
 xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.130 V
 
 * cascode gates
-* a unit diode over 0.39 v of rppd at tt, which grows hot like the mirrors' degeneration drops.
-* VCP takes its current from VCN rather than VBN, because the loop's pmos cascodes are off until
+* a diode over rppd for each gate. the resistor drops grow hot with the loop current, so they are
+* sized for the output cascodes at Z hot and the diodes for the mirror units cold.
+* VCP takes its current from VCN rather than VBN, because the loop's pmos cascode is off until
 * VCP falls, and a VBN-fed VCP would then never leave VDD after a supply ramp.
 xmp3 VCN VBP VDD VDD sg13_hv_pmos w=6u l=1u ; 10 uA
-xmn3 VCN VCN ncn VSS sg13_hv_nmos w=2u l=1u ; unit density, body on VSS like the cascodes
-xrcn ncn VSS VSS rppd w=1u l=150u ; 38.6 kohm
-xmn4 VCP VCN ncn4 VSS sg13_hv_nmos w=2u l=1u ; copy of xmn3 with its own resistor, 10 uA
-xrcn4 ncn4 VSS VSS rppd w=1u l=150u ; same as xrcn
-xmp4 VCP VCP ncp ncp sg13_hv_pmos w=6u l=1u ; unit density, own well like the pmos cascodes
-xrcp VDD ncp VSS rppd w=1u l=149u ; 38.6 kohm
+xmn3 VCN VCN ncn VSS sg13_hv_nmos w=4u l=1u ; two units wide, body on VSS like the cascodes
+xrcn ncn VSS VSS rppd w=1u l=170u ; 43.8 kohm
+xmn4 VCP VCN ncn4 VSS sg13_hv_nmos w=4u l=1u ; copy of xmn3 with its own resistor, 10 uA
+xrcn4 ncn4 VSS VSS rppd w=1u l=170u ; same as xrcn
+xmp4 VCP VCP ncp ncp sg13_hv_pmos w=6u l=1u ; unit, own well like the pmos cascodes
+xrcp VDD ncp VSS rppd w=1u l=136u ; 35.1 kohm
 
 * start-up
 * msense must beat the pull-up at every corner, or mstart stays partly on
@@ -47,11 +48,11 @@ xcw_vcn VCN VSS cparasitic c=10f
 xcw_vcp VCP VSS cparasitic c=10f
 xcw_nref nref VSS cparasitic c=2f
 xcw_ncn ncn VSS cparasitic c=2f
+xcw_ncn4 ncn4 VSS cparasitic c=2f
 xcw_ncp ncp VSS cparasitic c=2f
-xcw_nstart nstart VSS cparasitic c=2f
-xcw_npull npull VSS cparasitic c=1f
 xcw_np2 np2 VSS cparasitic c=1f
 xcw_nn2 nn2 VSS cparasitic c=1f
-xcw_ncn4 ncn4 VSS cparasitic c=2f
+xcw_nstart nstart VSS cparasitic c=2f
+xcw_npull npull VSS cparasitic c=1f
 
 .ends bias

@@ -36,9 +36,9 @@ xmpout VSS gate_p OUT OUT sg13_hv_pmos w=70u l=0.4u ng=10 ; 10 fingers against 2
 * isolated p-wells
 * the deep n-well under copy is tied to gate_n rather than VDD. both nodes follow IN, so the large well
 * capacitance is not charged through the chain.
-xiso_shift shift VDD VSS isolbox w=11u l=12u
+xiso_shift shift copy VSS isolbox w=11u l=12u
 xiso_copy copy gate_n VSS isolbox w=17u l=13u
-xiso_out OUT VDD VSS isolbox w=18u l=12u
+xiso_out OUT gate_n VSS isolbox w=18u l=12u
 
 * wire loads
 xcw_in IN VSS cparasitic c=2f

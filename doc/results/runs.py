@@ -23,10 +23,12 @@ class Run:
     figures: dict = field(default_factory=dict)
 
 
-def simulate(config, benches, out, corners, jobs, samples=0, at=()):
+def simulate(config, benches, out, corners, jobs, samples=0, at=(), schematic=False):
     """signoff sim into out, and the words that name the netlist it ran on."""
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners),
                "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
     for name, values in at:
         command += ["--at", f"{name}={','.join(str(value) for value in values)}"]
     print("+", " ".join(command), flush=True)
