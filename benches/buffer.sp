@@ -7,6 +7,8 @@
 * the bias has its own supply so that idd_ua counts the buffer alone
 vdd_bias vddbias 0 {vdd}
 xbias vddbias 0 vbn vbp vcn vcp bias
+* the cascoded bias needs a start point for its operating point in this testbench
+.nodeset v(vbn)=0.9 v(vbp)={vdd-1.0} v(vcn)=1.4 v(vcp)={vdd-1.35}
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 

@@ -20,11 +20,11 @@ xrref nref VSS VSS rppd w=1u l=50.5u ; 13.04 kohm at tt for 10 uA, v(nref) = 0.1
 * VCP falls, and a VBN-fed VCP would then never leave VDD after a supply ramp.
 xmp3 VCN VBP VDD VDD sg13_hv_pmos w=6u l=1u ; 10 uA
 xmn3 VCN VCN ncn VSS sg13_hv_nmos w=4u l=1u ; two units wide, body on VSS like the cascodes
-xrcn ncn VSS VSS rppd w=1u l=170u ; 43.8 kohm
+xrcn ncn VSS VSS rppd w=1u l=170u ; 43.7 kohm
 xmn4 VCP VCN ncn4 VSS sg13_hv_nmos w=4u l=1u ; copy of xmn3 with its own resistor, 10 uA
 xrcn4 ncn4 VSS VSS rppd w=1u l=170u ; same as xrcn
 xmp4 VCP VCP ncp ncp sg13_hv_pmos w=6u l=1u ; unit, own well like the pmos cascodes
-xrcp VDD ncp VSS rppd w=1u l=136u ; 35.1 kohm
+xrcp VDD ncp VSS rppd w=1u l=136u ; 35.0 kohm
 
 * start-up
 * msense must beat the pull-up at every corner, or mstart stays partly on
