@@ -20,7 +20,7 @@ vreplica nreplica 0 0.13
 xrreplica nreplica 0 0 rppd w=1u l=50.5u
 
 .control
-save v(xbias.nref) v(vbn) v(vbp) v(vcn) v(vcp) i(vdd) i(vsense_n) i(vsense_p) i(vreplica)
+save v(vdd) v(xbias.nref) v(vbn) v(vbp) v(vcn) v(vcp) i(vdd) i(vsense_n) i(vsense_p) i(vreplica)
 tran 5n 25u
 
 * final values over the last microsecond
@@ -39,10 +39,11 @@ let idd_ua = -idd_final*1e6
 let iunit_n_ua = iunit_n*1e6
 let iunit_p_ua = iunit_p*1e6
 
-* start-up time after the ramp ends at 1 us
+* start-up time from VDD reaching 3.0 V
 let settle_error = abs(v(xbias.nref)/vref_final - 1)
 meas tran t_settle when settle_error=0.02 cross=last
-let t_start_us = max(t_settle - 1u, 0)*1e6
+meas tran t_reach when v(vdd)=3.0 cross=1
+let t_start_us = max(t_settle - t_reach, 0)*1e6
 * a loop that never started settles to nothing, so it gets the whole run
 if iref_ua < 5 or iref_ua > 20
   let t_start_us = 24

@@ -34,8 +34,9 @@ xmnout VDD gate_n OUT OUT sg13_hv_nmos w=80u l=1u ng=10 ; 10 fingers against 5, 
 xmpout VSS gate_p OUT OUT sg13_hv_pmos w=70u l=0.4u ng=10 ; 10 fingers against 2, so 10 units
 
 * isolated p-wells
-* the deep n-well under copy is tied to gate_n rather than VDD. both nodes follow IN, so the large well
-* capacitance is not charged through the chain.
+* no deep n-well sits on VDD, where it would couple the supply into OUT and shift. each is tied to a node
+* that follows IN above its p-well (gate_n over copy and OUT, copy over shift), so the junctions stay
+* reverse biased and the well capacitance is not charged through the chain.
 xiso_shift shift copy VSS isolbox w=11u l=12u
 xiso_copy copy gate_n VSS isolbox w=17u l=13u
 xiso_out OUT gate_n VSS isolbox w=18u l=12u
