@@ -247,6 +247,8 @@ RECORDED_STEPS = {
     "step2.toml": {"r_ohm": 7233.0, "n": 0.8541, "r_in_ohm": 12820.0, "fp_mhz": 16.67, "qp": 4.34},
     "step3.toml": {"r_ohm": 7471.0, "n": 0.9014, "r_in_ohm": 12570.0, "fp_mhz": 16.58, "qp": 4.10},
     "step4.toml": {"r_ohm": 7369.0, "n": 0.8730, "r_in_ohm": 12800.0, "fp_mhz": 16.69, "qp": 4.54},
+    "step5.toml": {"r_ohm": 7324.0, "n": 0.8659, "r_in_ohm": 12840.0, "fp_mhz": 16.66, "qp": 4.63},
+    "step6.toml": {"r_ohm": 7319.0, "n": 0.8629, "r_in_ohm": 12880.0, "fp_mhz": 16.66, "qp": 4.684},
 }
 RECORD = ROOT / "doc" / "predistortion"
 
