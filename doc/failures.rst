@@ -54,6 +54,12 @@ Start-up device left partly on at ff, wcs, 3.6 V, -40 °C
 NMOS and PMOS units 6 % apart
    The diode-connected NMOS of the loop runs at a drain voltage equal to its gate voltage, and channel-length modulation of about 6 % per volt made a unit at mid-supply carry more. The second PMOS of the loop was narrowed to 5.6 µm.
 
+Loop starved at 2.47 µA
+   Met in the bias testbench at tt on the schematic, with the first cascoded loop. The NMOS loop cascode was one unit wide and carried the whole loop current, so its gate-source voltage left the loop device under it almost no drain voltage. The cascode is now five units wide, at the density of the device it shields.
+
+Hot output cascodes lost their margin with the cascoded loop
+   Met in the margin testbench on the schematic at slow_hot_low_r, where xpco read -17 mV. The cascoded loop gives the constant-gm current, 1.77 times its tt value there, where the uncascoded loop's channel-length modulation had given 1.57 times. VCN was re-set to a two-unit diode over 43.7 kΩ and VCP to 35.0 kΩ, which balances the hot cascodes against the cold mirror units at 31 mV to 33 mV, short of the 50 mV target (listed in signoff/pending).
+
 Buffer
 ------
 
@@ -91,6 +97,9 @@ HD3 of -58 dBc at ss, bcs passives, 125 °C, 3.0 V
 
 Offset sigma of 7.2 mV at tt
    A single 2 µm by 1 µm reference unit set the five PMOS units, and its mismatch moved the copy. The reference grew to two units, every NMOS unit to four times the bias unit's area and the copy pair to twice its width (3.4 mV over 30 mismatch samples in plain ngspice runs).
+
+Operating point lost with the cascoded bias
+   Met in the buffer testbench on the schematic at slow_cold, fast_hot_low_v and sf, where the operating point found no solution once the bias loop was cascoded. The testbench now gives the bias nodes a start point with .nodeset.
 
 Layout
 ------
@@ -162,3 +171,6 @@ Fault build lost to a shared temporary file
 
 Output settling cut off by the start-up run
    The start-up testbench ended 25 µs after each supply ramp, shorter than the servo's settling at the slow corners (a loop time constant near 28 µs at slow_hot), so the output's settling time read as the run length at slow_hot and slow_hot_low_r. Both runs now continue 100 µs past the ramp.
+
+Servo's return read as ringing
+   Met in the step testbench at slow_hot_low_r and fast_cold on the extracted core (-18.5 dB and -19.4 dB against -20 dB, -60.1 dB with EN low). The settled value was the mean over the last pole period, and with the servo on OUT drifts back towards VCM by about 4 mV between the ring window and the end of the run, which the measurement counted as ringing. The settled value is now a parabola fitted from 20 pole periods after the step to the end of the run and extended back, and the same testbench reads -45.7 dB at tt, -55.7 dB at slow_hot_low_r and -52.8 dB at fast_cold.
