@@ -15,7 +15,7 @@ Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz an
                             C*m -- VCM                EN
 ```
 
-The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors. The servo integrates OUT against VCM on a MIM capacitor and drives a small current into Z, which makes the section a high-pass at a few kilohertz below its passband.
+The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors.
 
 An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM capacitor and returns a small current at Z, which removes the output offset and makes the section a high-pass below about 7 kHz. EN high turns it on. EN low turns it off, for a DC-coupled section and to read the raw offset.
 
@@ -49,7 +49,7 @@ make test
 
 `make layout` draws the core into build/layout/core.gds with layout/core.py, `make layout_plot` also redraws doc/layout_core.png, and `make rules` measures LU.b and the wide-metal spacings on that GDS.
 
-The records in doc/results/ are run outside CI, and each names the commit it came from. `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml. `make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, `make temperature` runs the ac testbench over temperature at three supplies, `make transients` runs the mode change, a 2 Vpp burst and a supply step, and `make wire-resistance` compares the core's extraction with wire resistance against the C-only sign-off netlist. `make datasheet` regenerates doc/datasheet.rst, its plots and the results table below from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
+The records in doc/results/ are run outside CI, and each names the commit it came from. `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml. `make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, `make temperature` runs the ac testbench over temperature at three supplies, `make transients` runs the mode change, a 2 Vpp burst and a supply step, `make margin-mismatch` reads every core device's saturation margin in 12 mismatch samples at slow_hot_low_r, and `make wire-resistance` compares the core's extraction with wire resistance against the C-only sign-off netlist. `make datasheet` regenerates doc/datasheet.rst, its plots and the results table below from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
 
 ## Sign-off
 
