@@ -8,7 +8,7 @@ from runs import ROOT, RecordError, commit, rows_table
 CONFIG = "doc/results/crossings.toml"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "slow_hot_low_r",
            "fast_hot_low_v", "sf", "fs", "fast_cold_high_r", "slow_cold_high_v", "fast_hot_low_r"]
-BENCHES = ["ac", "tran", "step", "offset", "startup", "core", "bias", "buffer"]
+BENCHES = ["ac", "tran", "step", "offset", "startup", "core", "bias", "buffer", "servo", "psrr"]
 CORE_FIGURES = ["iq_ua", "ri_ohm", "ri_ratio", "alpha_i", "tau_ns", "phase_deg", "co_ff"]
 BUFFER_FIGURES = ["vos_mv", "gain_db", "hd3_dbc", "cin_ff", "margin_mv"]
 MARGIN_TARGET_MV = 50.0
