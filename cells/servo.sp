@@ -74,7 +74,7 @@ xholdn VINT ENB VCM VSS sg13_hv_nmos w=1u l=1u
 xholdp VINT EN VCM VDD sg13_hv_pmos w=1u l=1u
 
 * overload hold
-* while OUT is outside a window of 0.35 V to 0.6 V about VCM, and for about 2 us after, OUTF is
+* while OUT is outside a window of 0.35 V to 0.6 V about VCM, and for a few us after, OUTF is
 * parked on VCM, so the integrator keeps its state through the section's own shift of mean under
 * clipping. the 5 mhz pole keeps 0.5 Vpp at IN well inside the window at the filter's peak too.
 * an integrator parked at either limit moves OUT by under 0.2 V, so the hold cannot latch
@@ -95,7 +95,7 @@ xwkb TRIPL VBN VSS VSS sg13_hv_nmos w=0.5u l=10u
 * hold timer
 xtph TIMER TRIPH VDD VDD sg13_hv_pmos w=1u l=0.4u ; charges xct within one crossing
 xtpl TIMER TRIPL VDD VDD sg13_hv_pmos w=1u l=0.4u
-xtn TIMER VBN VSS VSS sg13_hv_nmos w=0.5u l=12u ; about 0.2 uA, 1.4 us to 3.3 us of hold
+xtn TIMER VBN VSS VSS sg13_hv_nmos w=0.5u l=12u ; about 0.2 uA, 1.5 us to 4.5 us of hold
 xct TIMER VSS cap_cmim w=14u l=14u ; 0.3 pF
 xrunp RUN TIMER VDD VDD sg13_hv_pmos w=1u l=1u ; like the EN inverter
 xrunn RUN TIMER VSS VSS sg13_hv_nmos w=1u l=1u

@@ -92,6 +92,20 @@ HD3 of -58 dBc at ss, bcs passives, 125 °C, 3.0 V
 Offset sigma of 7.2 mV at tt
    A single 2 µm by 1 µm reference unit set the five PMOS units, and its mismatch moved the copy. The reference grew to two units, every NMOS unit to four times the bias unit's area and the copy pair to twice its width (3.4 mV over 30 mismatch samples in plain ngspice runs).
 
+Offset servo
+------------
+
+These were met while adding the overload hold, in a shortened copy of the mode testbench (EN high from the operating point, the 2 Vpp burst at 5 µs) with the extracted core and the other blocks as schematics.
+
+No operating point with the integrator's output switched
+   The first hold steered the pair's output current away from VINT. Whenever a Newton step put the hold on, VINT and the integrating capacitor had no DC path, and the operating point failed at tt and slow_hot_low_r (singular matrix at VINTC). The hold now parks the filter node OUTF on VCM instead, so every node keeps a DC path and the integrator pair is left as it was.
+
+Operating point settled with the hold on
+   With the comparator sinks equal to the idle copy currents the window closed at zero, and the operating point at tt came out held, with VINT at the end of its range and OUT 123 mV above VCM. The sinks now take half the idle copy current, which opens the window to 0.35 V or more at every corner run, above the 0.2 V that a held integrator at either end of its range can move OUT.
+
+Window crossed by normal signals at the filter's peak
+   With the window pair on OUT directly, a 0.5 Vpp tone at 16 MHz reached ±0.55 V at tt, outside the ±0.50 V window, while the clipped burst reached only -0.57 V at slow_hot_low_r. A 50 kΩ and 0.64 pF pole near 5 MHz now sits ahead of the pair, which holds the peaked tone to ±0.17 V there and passes the 2 MHz burst with little loss.
+
 Layout
 ------
 
