@@ -142,6 +142,26 @@ The first landed schematic was read device by device and simulated at the four l
      - Low
      - The design note and failure notes were rewritten, and every figure names its run and whether it comes from the schematic or the extracted layout.
      - Reading.
+
+Review of the signed-off first release
+--------------------------------------
+
+The signed-off first release was read and run again: a fresh clone's CI, operating points at the corners and crossings with the tone peaks, one device group's mismatch at a time, supply rejection, overload, supply steps and noise contributions on the schematic, the drawn GDS measured for centroids, wire resistance and capacitance, a Magic extraction with wire resistance, mutations of model/ and measure/, and every figure of the README, datasheet and design note against its run. The failing cases are given as that reading reported them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - On a fresh clone ``make`` stopped because the filter target did not draw the core first, and a machine without numpy failed too.
+     - High
+     - Every target that simulates depends on the layout it needs, and ``make`` and ``make test`` install the Python packages of requirements.txt when one is missing.
+     - tests/test_new_user.py, which clones the working tree, runs ``make`` and reads f_p and q_p from its output.
    * - 25
      - Wire resistance moved the filter where the C-only sign-off could not see it. With Magic's wire resistance the first drawn core gave q_p 3.85 against 4.07 at tt and R_i 266 Ω against 240 Ω, because X reached xnx and xpx, 36 µm apart, through about 43 Ω, each copy's 300 Ω degeneration had 54 Ω to 58 Ω of wire in series, and the supplies entered through single vias.
      - High
@@ -152,3 +172,83 @@ The first landed schematic was read device by device and simulated at the four l
      - Medium
      - xnx is split into 4 + 4 fingers about xnloop's two, with dummies, and xpx's two wells lie symmetrically about xploop's. The script labels every unit, and a test reads the centroids of each matched group back from the GDS. layout/rules.py fails when a layer that a via or contact lands on is absent.
      - tests/test_layout.py (centroids, counts, dummies, and one exchange in each arrangement caught) and tests/test_rules.py (a GDS without each measured layer fails).
+   * - 27
+     - The offset stretch row is out of reach by sizing. One device group at a time (30 seeds each), the conveyor's PMOS copies give 11.3 mV, its NMOS copies 10.1 mV, the gain mirror's NMOS half 8.0 mV and PMOS half 7.3 mV, the buffer 5.2 mV, the copies' degeneration 4.3 mV and 4.0 mV and the X path 3.3 mV. The documents blamed the mirror halves.
+     - Medium
+     - The offset servo (cells/servo.sp) removes the DC current at Z. The design note gives the contributions and both netlists' figures (21.3 mV schematic, 18.7 mV extracted, before the servo).
+     - Row offset_sigma (stretch) with the servo on, {OFFSET_SIGMA}.
+   * - 28
+     - Output cascodes left saturation under mismatch at slow_hot_low_r (xpco at -30 mV in one of 12 seeds), and several margins without mismatch were under 100 mV at two crossings.
+     - High
+     - The bias now gives the constant-gm current (1.77 times tt at slow_hot_low_r), and VCN (a two-unit NMOS diode over 43.7 kΩ) and VCP (a unit PMOS diode under 35.0 kΩ) were re-set so that the hot output cascodes and the cold mirror units share the shortfall. The servo removes the DC spread at Z. The 50 mV target is missed at 31 mV to 33 mV, and 2 of 12 mismatch samples still go below 0 mV, listed in signoff/pending (margin_target) with three attempts.
+     - The margin testbench at every corner and crossing (doc/results/crossings.md, including ss, 3.6 V, -40 °C, wcs and ff, 3.6 V, 125 °C, bcs), and the margin record under mismatch (doc/results/margin_mismatch.md, make margin-mismatch, 12 samples at slow_hot_low_r with the servo on).
+   * - 29
+     - The bias current moved 5.3 % from 3.0 V to 3.6 V at tt, and q_p with it (3.97 to 4.17 at 27 °C).
+     - High
+     - A cascoded beta multiplier: both mirror outputs of the loop are cascoded from VCN and VCP while the two diodes stay plain, so no drain in the loop follows the supply.
+     - Row bias_supply at every corner (bias testbench at 3.0 V and 3.6 V), and doc/results/temperature.md (q_p over the supply at 27 °C).
+   * - 30
+     - VDD reached OUT at -9.2 dB at f_p at tt, 20.5 dB below the signal, and no row covered it.
+     - High
+     - The path was traced (Supply rejection in the design note). The bias is cascoded and its lines decoupled, and the buffer's wells are off VDD, but the coupling sits in the conveyor's copy stage near f_p and in the buffer near 40 MHz, so the row is missed and stands in signoff/pending with four recorded attempts.
+     - Row psrr at every corner, {PSRR_FIGURE}.
+   * - 31
+     - The start-up figure read the reference current only, from the end of the ramp, and never looked at the output.
+     - Medium
+     - t_start_us counts from VDD reaching 3.0 V, and the output's settling to 1 mV is reported beside it.
+     - Row startup and the start-up testbench's settling figure at every corner.
+   * - 32
+     - The documents stated figures that no run made: the replaced "R_in alone" and group-delay lag, a lag residue of 1e-4 or less where the run gave 1.354e-4, a noise table credited to the wrong command, the bias' 7 µA to 15 µA, mismatch sigmas at two corners, the buffer's 7.2°, and "every row met at every corner and crossing" where the crossings ran no mismatch and no model bench.
+     - Low
+     - Each sentence was corrected or removed, and every figure of the design note, the README and the datasheet names its run.
+     - Reading.
+   * - 33
+     - Dropping R_s or the N1 conductance in model/bench.py passed every test, step 2 of the paper's procedure (the R_i·C_o limit) was absent, and nothing mapped the recorded predistortion cases to the paper's six steps.
+     - Medium
+     - Known-answer tests for the bench's pole and measurement functions, the R_i·C_o check in model.predistort, and a table of the paper's steps against the code and the cases in the design note.
+     - tests/test_model_bench.py (model_pole known answers) and tests/test_model.py. Dropping R_s and zeroing the N1 conductance in model/bench.py were each applied to a scratch copy and each failed a test.
+   * - 34
+     - The datasheet lacked what a radar receiver team looks for (supply rejection, power over the corners, output swing, group delay, overload recovery, channel matching, noise, the VCM source and the load), and its verification columns sat in the electrical table.
+     - Medium
+     - The datasheet takes the form of a part's, with conditions, minimum, typical and maximum, its curves, and a separate verification table. Every figure names its run.
+     - doc/datasheet.rst (make datasheet) and tests/test_datasheet.py.
+
+Review of the plan's second part
+--------------------------------
+
+The plan's sections on the offset servo, the supply and the drawing of the remaining blocks were read against the specification and the circuit, by calculation only, before any of them was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - With its input pair crossed, the servo's DC loop still has a solution with OUT within a few mV of VCM, so an operating point can settle on the unstable balance, and the offset, f_hp and the gain at 100 kHz all read normal.
+     - High
+     - Offsets are read from the operating point, and a row holds the phase of OUT/IN at f_hp to +30° to +60° (a stable loop reads +45°, a crossed one -45°).
+     - Row servo_phase at every corner, and the planted fault with the pair crossed, aimed at it.
+   * - 36
+     - Cascoding the bias alone acts only on the slow drift of the reference, about -65 dB at OUT, and leaves the supply row about 9.5 dB short at f_p.
+     - High
+     - The coupling was located by an AC run from VDD that reads ZN, ZP, A, B, VCN, VCP and Z at f_p, and fixed at its cause (the NMOS X device's drain sits on the PMOS copy diode, which follows VDD).
+     - Row psrr at every corner.
+   * - 37
+     - The buffer's isolated p-wells on VDD couple VDD into OUT above about 25 MHz on their own (about -28 dB at 40 MHz against the -44 dB that the row needs).
+     - High
+     - No isolated well of the buffer sits on VDD. The deep n-wells under copy and OUT are tied to gate_n and the one under shift to copy, so each junction stays reverse biased and is bootstrapped. A buffer without isolated p-wells failed the slow corners (HD3 -34.9 dBc and a margin of -41 mV at slow_hot_low_r, buffer testbench, schematic), so the wells stay, and drawing the buffer must deal with Magic's lack of isolbox extraction (listed with buffer_drawn in signoff/pending).
+     - Row psrr at every corner.
+   * - 38
+     - An f_hp of 20 kHz loses 0.17 dB at 100 kHz against 0.1 dB, and moves q_p by +0.5 %.
+     - Medium
+     - The window is 2 kHz to 15 kHz, centred near 6 kHz to 9 kHz at tt.
+     - Rows servo_fhp at every corner and servo_fhp_typ at tt.
+   * - 39
+     - The network's resistor ratio was written upside down (R·n with 21 units gives q_p near 2.3), and a layout fault that shortens one unit by up to 16 % passes LVS, because netgen merges series units within 1 %.
+     - Medium
+     - R/n : R·n = 21 : 16 from one rppd unit near 402 Ω, with the counts checked against the schematic's values, and a fault that shorts a whole unit. This belongs to the drawing of the network, which is not built yet.
+     - Not yet covered. The network's own configuration, its row and its LVS fault are listed in signoff/pending (rc_net_drawn and rc_net_unit_shorted).

@@ -52,10 +52,10 @@ class Design:
         """alpha_I(s)/alpha_I, the conveyor's lag.
 
         A single pole and a delay. Fitted to the core testbench's alpha_I(f)
-        from 100 kHz to three times 1/(2*pi*R*C), this form leaves a residue
-        near 1e-4, a delay alone 5e-3 (it has no droop in magnitude) and a
-        single pole alone 1.2e-2 (too much droop). The droop matters because
-        1/q_p moves by d(alpha_I)/(m*n), and a delay alone reads q_p high.
+        from 100 kHz to three times 1/(2*pi*R*C), this form leaves a far
+        smaller residue than a delay alone, which has no droop in magnitude,
+        or a single pole alone, which droops too much. The droop matters
+        because 1/q_p moves by d(alpha_I)/(m*n), and a delay alone reads q_p high.
         """
         if self.phase is not None:
             return np.exp(-s * self.phase * self.r * self.c)
