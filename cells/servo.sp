@@ -4,7 +4,7 @@
 
 * input filter
 * a pole near 155 khz keeps the 2 mhz signal off the integrator pair, so it is not rectified
-xrfilt OUT OUTR VSS rppd w=0.5u l=770u b=0 ; 400 kohm
+xrfilt OUT OUTF VSS rppd w=0.5u l=770u b=0 ; 400 kohm
 xcfilt OUTF VCM cap_cmim w=40u l=40u ; 2.4 pF, plus about 0.7 pF of xp1 gate
 
 * integrator pair
@@ -73,46 +73,9 @@ xoff VBT ENB VSS VSS sg13_hv_nmos w=1u l=1u
 xholdn VINT ENB VCM VSS sg13_hv_nmos w=1u l=1u
 xholdp VINT EN VCM VDD sg13_hv_pmos w=1u l=1u
 
-* overload hold
-* while OUT is outside a window of 0.35 V to 0.6 V about VCM, and for a few us after, OUTF is
-* parked on VCM, so the integrator keeps its state through the section's own shift of mean under
-* clipping. the 5 mhz pole keeps 0.5 Vpp at IN well inside the window at the filter's peak too.
-* an integrator parked at either limit moves OUT by under 0.2 V, so the hold cannot latch
-xrwin OUT OUTW VSS rppd w=0.5u l=96u b=0 ; 50 kohm
-xcwin OUTW VCM cap_cmim w=20.7u l=20.7u ; 0.64 pF, 5 mhz
-xwa WA OUTW WSA VSS sg13_hv_nmos w=2u l=1u ; offset of a few mV against the window
-xwb WB VCM WSB VSS sg13_hv_nmos w=2u l=1u ; same as xwa
-xrwdeg WSA WSB VSS rppd w=0.5u l=480u b=0 ; 250 kohm, sets the window with the tails
-xwta WSA VBN VSS VSS sg13_hv_nmos w=2u l=5u ; 2 uA from the bias unit
-xwtb WSB VBN VSS VSS sg13_hv_nmos w=2u l=5u
-xwla WA WA VDD VDD sg13_hv_pmos w=4u l=1u ; diode, 2 uA
-xwlb WB WB VDD VDD sg13_hv_pmos w=4u l=1u
-xwca TRIPL WA VDD VDD sg13_hv_pmos w=1u l=1u ; quarter copy, 0.5 uA idle
-xwcb TRIPH WB VDD VDD sg13_hv_pmos w=1u l=1u
-xwka TRIPH VBN VSS VSS sg13_hv_nmos w=0.5u l=10u ; 0.25 uA, trips when a side falls to half
-xwkb TRIPL VBN VSS VSS sg13_hv_nmos w=0.5u l=10u
-
-* hold timer
-xtph TIMER TRIPH VDD VDD sg13_hv_pmos w=1u l=0.4u ; charges xct within one crossing
-xtpl TIMER TRIPL VDD VDD sg13_hv_pmos w=1u l=0.4u
-xtn TIMER VBN VSS VSS sg13_hv_nmos w=0.5u l=12u ; about 0.2 uA, 1.5 us to 4.5 us of hold
-xct TIMER VSS cap_cmim w=14u l=14u ; 0.3 pF
-xrunp RUN TIMER VDD VDD sg13_hv_pmos w=1u l=1u ; like the EN inverter
-xrunn RUN TIMER VSS VSS sg13_hv_nmos w=1u l=1u
-xholdinvp HOLD RUN VDD VDD sg13_hv_pmos w=1u l=1u
-xholdinvn HOLD RUN VSS VSS sg13_hv_nmos w=1u l=1u
-
-* filter steering
-xfiltn OUTR RUN OUTF VSS sg13_hv_nmos w=1u l=0.45u ; small against 400 kohm, little charge onto 3 pF
-xfiltp OUTR HOLD OUTF VDD sg13_hv_pmos w=1u l=0.4u
-xparkn OUTF HOLD VCM VSS sg13_hv_nmos w=1u l=0.45u
-xparkp OUTF RUN VCM VDD sg13_hv_pmos w=1u l=0.4u
-
 * wire loads
 xcw_z Z VSS cparasitic c=1f
 xcw_outf OUTF VSS cparasitic c=2f
-xcw_outw OUTW VSS cparasitic c=1f
-xcw_timer TIMER VSS cparasitic c=1f
 xcw_vint VINT VSS cparasitic c=3f
 xcw_vbt VBT VSS cparasitic c=2f
 xcw_d3 D3 VSS cparasitic c=1f
