@@ -28,7 +28,9 @@ xcreplica cint 0 cap_cmim w=81.6u l=81.6u
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+* without a 1 Tohm shunt on every node the operating point fails at some corners with the
+* cascoded bias; it loads z by 1 pS against the servo's 20 nS to 40 nS
+option numdgt=10 rshunt=1e12
 
 * supply power
 op

@@ -56,7 +56,7 @@ The architecture was read against the specification and the paper by independent
      - Matching, mirror poles and headroom did not close at 0.3 % per mirror level (a 62 MHz mirror pole, or a copy that no longer fits under X at slow_cold).
      - Medium
      - 0.4 % per level is enough at the predistorted point (q_p sigma near 3.5 %). Degeneration goes in the gain mirror only, and the 1:1 copies match by area.
-     - Row qp_sigma (50 samples at tt, 2.26 %), and doc/results/monte_carlo.md (make monte-carlo, 200 samples at tt, q_p sigma 2.16 %, extracted core).
+     - Row qp_sigma (50 samples at tt, QPSIGMA50), and doc/results/monte_carlo.md (make monte-carlo at commit d89a8c4, 200 samples at tt, q_p sigma 2.31 %, extracted core).
    * - 10
      - The DC current left at Z depends on the difference of the two halves' mirror ratios, about 20 mV sigma at N1, against a 6 mV stretch row.
      - Low
@@ -116,7 +116,7 @@ The first landed schematic was read device by device and simulated at the four l
      - f_p sat at 16.51 MHz at tt (ac testbench in the first landed sign-off run, schematic), off the centre of its window, with 0.69 % sigma under mismatch (as the review reported it).
      - Medium
      - The network is predistorted from the extracted core and corrected once in R and n together.
-     - Row fp_typ on the extracted core (16.58 MHz), and doc/results/monte_carlo.md (200 samples at tt, extracted core), where f_p averages 16.55 MHz with 0.64 % sigma and one sample of 200 (seed 170, 16.18 MHz) falls below 16.25 MHz.
+     - Row fp_typ on the extracted core (FPTYP), and doc/results/monte_carlo.md (make monte-carlo at commit d89a8c4, 200 samples at tt, extracted core), where f_p averages 16.55 MHz with 0.69 % sigma and four samples of 200 (seeds 32, 36, 42 and 99, the lowest at 16.24 MHz) fall below 16.25 MHz.
    * - 19
      - The bias and start-up testbenches divided v(nref) by the tt resistance at every corner.
      - Low
@@ -166,7 +166,7 @@ The signed-off first release was read and run again: a fresh clone's CI, operati
      - Wire resistance moved the filter where the C-only sign-off could not see it. With Magic's wire resistance the first drawn core gave q_p 3.85 against 4.07 at tt and R_i 266 Ω against 240 Ω, because X reached xnx and xpx, 36 µm apart, through about 43 Ω, each copy's 300 Ω degeneration had 54 Ω to 58 Ω of wire in series, and the supplies entered through single vias.
      - High
      - xnx and xpx lie side by side on a short strap with the X port on it, every supply and degeneration path has via arrays, each copy's resistor sits at the end of its row, and the supplies enter on stacked rails. X now reaches its devices through 0.28 Ω and each copy through 5.4 Ω to 10.0 Ω including its supply leg, with diode and copy within 0.6 Ω.
-     - doc/results/wire_resistance.md (make wire-resistance), where q_p moves by -0.15 % at tt and -0.57 % at slow_hot_low_r with wire resistance.
+     - doc/results/wire_resistance.md (make wire-resistance), where q_p moves by -0.07 % at tt and -0.68 % at slow_hot_low_r with wire resistance (commit d89a8c4).
    * - 26
      - Nothing checked the drawn arrangement, so an exchange of two units passed DRC, LVS and every fault. xnloop sat beside xnx with no interdigitation or dummies, xploop and xpx lay in separate wells off centre, and layout/rules.py passed a GDS with a layer missing.
      - Medium

@@ -115,6 +115,9 @@ Operating point settled with the hold on
 Window crossed by normal signals at the filter's peak
    With the window pair on OUT directly, a 0.5 Vpp tone at 16 MHz reached ±0.55 V at tt, outside the ±0.50 V window, while the clipped burst reached only -0.57 V at slow_hot_low_r. A 50 kΩ and 0.64 pF pole near 5 MHz now sits ahead of the pair, which holds the peaked tone to ±0.17 V there and passes the 2 MHz burst with little loss.
 
+Operating point lost under mismatch with the overload hold
+   Met in the margin testbench on the schematic at slow_hot_low_r with 12 mismatch samples (make margin-mismatch at commit e9b75bf). ngspice found no operating point in samples 7 and 10, and in sample 8 once every hold node was given a start point, while the servo without the hold solved all 12. The hold's detector and timer switch the integrator's input inside the servo's loop, and the solver could not reach their DC state in those samples. The hold was taken out, and the return after an overload stands open (see Offset servo in the design note).
+
 Layout
 ------
 
@@ -188,3 +191,6 @@ Output settling cut off by the start-up run
 
 Servo's return read as ringing
    Met in the step testbench at slow_hot_low_r and fast_cold on the extracted core (-18.5 dB and -19.4 dB against -20 dB, -60.1 dB with EN low). The settled value was the mean over the last pole period, and with the servo on OUT drifts back towards VCM by about 4 mV between the ring window and the end of the run, which the measurement counted as ringing. The settled value is now a parabola fitted from 20 pole periods after the step to the end of the run and extended back, and the same testbench reads -45.7 dB at tt, -55.7 dB at slow_hot_low_r and -52.8 dB at fast_cold.
+
+Servo loading testbench without an operating point
+   Met in the model bench at slow_cold (signoff run signoff/boxkey.toml, extracted core), where benches/servo_load.sp, which holds the servo's loop closed through the filter's DC transimpedance, found no operating point once the bias loop was cascoded, and the rows model_fp and alpha_i got no figure. Start points for the bias lines moved the failure from corner to corner. A 1 TΩ shunt on every node of that testbench (ngspice's rshunt) lets it converge at every corner and crossing, and it loads Z by 1 pS against the servo's 20 nS to 40 nS.
