@@ -56,7 +56,7 @@ The architecture was read against the specification and the paper by independent
      - Matching, mirror poles and headroom did not close at 0.3 % per mirror level (a 62 MHz mirror pole, or a copy that no longer fits under X at slow_cold).
      - Medium
      - 0.4 % per level is enough at the predistorted point (q_p sigma near 3.5 %). Degeneration goes in the gain mirror only, and the 1:1 copies match by area.
-     - Row qp_sigma (50 samples at tt, QPSIGMA50), and doc/results/monte_carlo.md (make monte-carlo at commit d89a8c4, 200 samples at tt, q_p sigma 2.31 %, extracted core).
+     - Row qp_sigma (50 samples at tt, 1.77 % in signoff run signoff/boxkey.toml at commit 53b8f33), and doc/results/monte_carlo.md (make monte-carlo at commit d89a8c4, 200 samples at tt, q_p sigma 2.31 %, extracted core).
    * - 10
      - The DC current left at Z depends on the difference of the two halves' mirror ratios, about 20 mV sigma at N1, against a 6 mV stretch row.
      - Low
@@ -116,7 +116,7 @@ The first landed schematic was read device by device and simulated at the four l
      - f_p sat at 16.51 MHz at tt (ac testbench in the first landed sign-off run, schematic), off the centre of its window, with 0.69 % sigma under mismatch (as the review reported it).
      - Medium
      - The network is predistorted from the extracted core and corrected once in R and n together.
-     - Row fp_typ on the extracted core (FPTYP), and doc/results/monte_carlo.md (make monte-carlo at commit d89a8c4, 200 samples at tt, extracted core), where f_p averages 16.55 MHz with 0.69 % sigma and four samples of 200 (seeds 32, 36, 42 and 99, the lowest at 16.24 MHz) fall below 16.25 MHz.
+     - Row fp_typ on the extracted core (16.58 MHz in signoff run signoff/boxkey.toml at commit 53b8f33), and doc/results/monte_carlo.md (make monte-carlo at commit d89a8c4, 200 samples at tt, extracted core), where f_p averages 16.55 MHz with 0.69 % sigma and four samples of 200 (seeds 32, 36, 42 and 99, the lowest at 16.24 MHz) fall below 16.25 MHz.
    * - 19
      - The bias and start-up testbenches divided v(nref) by the tt resistance at every corner.
      - Low
@@ -125,8 +125,8 @@ The first landed schematic was read device by device and simulated at the four l
    * - 20
      - A group delay alone predicts q_p 8 % high where a single pole of the same delay matches the transistors.
      - Medium
-     - The lag is a single pole and a delay, fitted to the magnitude and phase of alpha_I(f) up to three times 1/(2 pi R C) at each corner (rms residue 1e-4 or less, where a delay alone leaves 5e-3). The model also takes Z_X = R_i + s L_i, the conductance at Z and the node admittances.
-     - tests/test_model_bench.py (lag fit known answers), rows model_fp and model_qp (stretch, 1.04 % or less at the five corners, signoff run signoff/boxkey.toml).
+     - The lag is a single pole and a delay, fitted to the magnitude and phase of alpha_I(f) up to three times 1/(2 pi R C) at each corner (rms residue 5.7e-5 to 1.2e-4 at the five corners in signoff run signoff/boxkey.toml at commit 53b8f33, where a delay alone leaves 5e-3 at tt). The model also takes Z_X = R_i + s L_i, the conductance at Z and the node admittances.
+     - tests/test_model_bench.py (lag fit known answers), rows model_fp and model_qp (stretch, 0.56 % or less at the five corners, signoff run signoff/boxkey.toml at commit 53b8f33).
    * - 21
      - correct_r moved R for f_p alone, and the n correction then pulled the network model's f_p off again by about the 0.43 % that the design landed low.
      - Medium
@@ -176,7 +176,7 @@ The signed-off first release was read and run again: a fresh clone's CI, operati
      - The offset stretch row is out of reach by sizing. One device group at a time (30 seeds each), the conveyor's PMOS copies give 11.3 mV, its NMOS copies 10.1 mV, the gain mirror's NMOS half 8.0 mV and PMOS half 7.3 mV, the buffer 5.2 mV, the copies' degeneration 4.3 mV and 4.0 mV and the X path 3.3 mV. The documents blamed the mirror halves.
      - Medium
      - The offset servo (cells/servo.sp) removes the DC current at Z. The design note gives the contributions and both netlists' figures (21.3 mV schematic, 18.7 mV extracted, before the servo).
-     - Row offset_sigma (stretch) with the servo on, {OFFSET_SIGMA}.
+     - Row offset_sigma (stretch) with the servo on, met at 1.06 mV over 50 samples at tt (signoff run signoff/boxkey.toml at commit 53b8f33), and doc/results/monte_carlo.md (0.91 mV over 200 samples at commit d89a8c4).
    * - 28
      - Output cascodes left saturation under mismatch at slow_hot_low_r (xpco at -30 mV in one of 12 seeds), and several margins without mismatch were under 100 mV at two crossings.
      - High
@@ -191,7 +191,7 @@ The signed-off first release was read and run again: a fresh clone's CI, operati
      - VDD reached OUT at -9.2 dB at f_p at tt, 20.5 dB below the signal, and no row covered it.
      - High
      - The path was traced (Supply rejection in the design note). The bias is cascoded and its lines decoupled, and the buffer's wells are off VDD, but the coupling sits in the conveyor's copy stage near f_p and in the buffer near 40 MHz, so the row is missed and stands in signoff/pending with four recorded attempts.
-     - Row psrr at every corner, {PSRR_FIGURE}.
+     - Row psrr at every corner, missed at -5.9 dB to 4.0 dB over the corners and crossings (doc/results/crossings.md at commit d89a8c4) and listed in signoff/pending.
    * - 31
      - The start-up figure read the reference current only, from the end of the ramp, and never looked at the output.
      - Medium
