@@ -115,6 +115,9 @@ Operating point settled with the hold on
 Window crossed by normal signals at the filter's peak
    With the window pair on OUT directly, a 0.5 Vpp tone at 16 MHz reached ±0.55 V at tt, outside the ±0.50 V window, while the clipped burst reached only -0.57 V at slow_hot_low_r. A 50 kΩ and 0.64 pF pole near 5 MHz now sits ahead of the pair, which holds the peaked tone to ±0.17 V there and passes the 2 MHz burst with little loss.
 
+q_p of 3.53 at slow_hot_low_r with the servo and the cascoded bias
+   Met in the ac testbench at slow_hot_low_r on the extracted core, after the rewired core, the servo and the cascoded bias were merged, against the 3.6 target of the design. The servo's loading at Z lowered q_p by about 1.5 %, and the cascoded loop runs 1.77 times its tt current there, where the uncascoded loop ran 1.57 times. The network was predistorted again with q_p aimed at 4.13, the centre of the spread over the corners and crossings (steps 5 and 6 of the design note's Predistortion), and q_p now reads 3.61 there.
+
 Operating point lost under mismatch with the overload hold
    Met in the margin testbench on the schematic at slow_hot_low_r with 12 mismatch samples (make margin-mismatch at commit e9b75bf). ngspice found no operating point in samples 7 and 10, and in sample 8 once the timer and integrator nodes were given start points, while the servo without the hold solved all 12. The hold's detector and timer switch the integrator's input inside the servo's loop, and the solver could not reach their DC state in those samples. The hold was taken out, and the return after an overload stands open (see Offset servo in the design note).
 
