@@ -22,23 +22,29 @@ plot: setup layout
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) doc/plot_response.py build/signoff/boxkey.sim.ac/spec/ac/tt/ac.txt doc/response_tt.png
 
-# build/layout/core.gds, from the kit's PCells
+# build/layout/BLOCK.gds for every block script in layout/, from the kit's PCells
 # the kit's pcell loader writes a fixed file name under TMPDIR, so builds running side by side
 # (the planted faults) each get their own
+BLOCKS := $(filter-out draw rules,$(basename $(notdir $(wildcard layout/*.py))))
+DRAW = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$block.py -rd gds=build/layout/$$block.gds
+
 layout:
 	@mkdir -p build/layout
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds; \
-	status=$$?; rm -rf $$scratch; exit $$status
+	@for block in $(BLOCKS); do \
+		echo "layout $$block"; \
+		$(DRAW); status=$$?; rm -rf $$scratch; [ $$status -eq 0 ] || exit $$status; \
+	done
 
-# doc/layout_core.png, the floorplan with every matched row lettered
+# doc/layout_BLOCK.png for every block, the floorplans with their matched units lettered
 layout_plot:
 	@mkdir -p build/layout
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png; \
-	status=$$?; rm -rf $$scratch; exit $$status
+	@for block in $(BLOCKS); do \
+		$(DRAW) -rd png=doc/layout_$$block.png; status=$$?; rm -rf $$scratch; [ $$status -eq 0 ] || exit $$status; \
+	done
 
-# LU.b and the wide-metal spacings on the drawn core (make layout draws it)
+# LU.b and the wide-metal spacings on every drawn block (make layout draws them)
 rules: setup layout
-	$(PYTHON) layout/rules.py build/layout/core.gds core
+	@for block in $(BLOCKS); do $(PYTHON) layout/rules.py build/layout/$$block.gds $$block || exit $$?; done
 
 test: pytest rules signoff
 
