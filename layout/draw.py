@@ -13,7 +13,7 @@ LAYER = {
     "psd": (14, 0), "nsd": (7, 0), "extblock": (111, 0), "polyres": (128, 0), "mim": (36, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
 }
 # unit names for the layout tests; neither the kit's KLayout decks nor Magic read this layer
 UNIT_LAYER = (235, 0)
@@ -24,6 +24,11 @@ CUT, CUT_SPACE, CUT_ARRAY_SPACE, CUT_MARGIN = 0.19, 0.22, 0.29, 0.06  # V1.b1 an
 WELL = 0.62  # nwell around p+ and ntap under thick oxide
 WELL_GAP = 2.6  # wells on different nets, with room for the ntap buried layer (NBL.c, NBL.d)
 RES_SPACE = 0.82  # rppd bodies side by side (pSD.b, EXTB.b, Sal.b)
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def read_sizes(*paths):
@@ -93,12 +98,14 @@ class Canvas:
     # shapes
 
     def box(self, layer, x1, y1, x2, y2, net=None):
+        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.top.shapes(self.layer(layer)).insert(shape)
         if net:
             self.wires.setdefault((layer, net), db.Region()).insert(shape.to_itype(self.layout.dbu))
 
     def square(self, layer, x, y, size, net=None):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
     def via(self, net, x, y, lower="m1", upper="m2"):
@@ -193,10 +200,11 @@ class Canvas:
                 for (other_layer, other), other_region in self.wires.items()
                 if layer == other_layer and net < other and not region.interacting(other_region).is_empty()]
 
-    def finish(self, path, margin=1.0):
+    def finish(self, path, margin=1.0, thick_oxide=True):
         """One thick-oxide box over the block (TGO.e between rows), the short check, the GDS."""
-        outline = self.top.dbbox().enlarged(margin)
-        self.box("tgo", outline.left, outline.bottom, outline.right, outline.top)
+        if thick_oxide:
+            outline = self.top.dbbox().enlarged(margin)
+            self.box("tgo", outline.left, outline.bottom, outline.right, outline.top)
         found = self.shorts()
         if found:
             raise RuntimeError(f"shorts: {found}")

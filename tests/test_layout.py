@@ -1,4 +1,4 @@
-"""Centroids of the matched groups in the drawn core, read back from its GDS."""
+"""Centroids of the matched groups in the drawn blocks, read back from their GDS."""
 import os
 import re
 import shutil
@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "core.py"
 UNIT_LAYER = (235, 0)
-ACTIV, POLY_RES = (1, 0), (128, 0)
+ACTIV, POLY_RES, MIM = (1, 0), (128, 0), (36, 0)
 TOLERANCE = 0.005  # um, half the 0.01 um grid the rows are drawn on
 
 # group: the two sides whose centroids must coincide
@@ -26,6 +26,7 @@ GROUPS = {
     "xstage_n": ("X", "L"),
     "xstage_p": ("X", "L"),
 }
+NETWORK_GROUPS = {"network_resistor": ("A", "B"), "network_capacitor": ("A", "B")}
 
 
 def schematic_sizes():
@@ -53,11 +54,16 @@ def draw(script, gds, tmp):
     return gds
 
 
-def units(gds, stray=None):
+def kind(group):
+    return "resistor" if group.endswith("resistor") else "capacitor" if group.endswith("capacitor") else "device"
+
+
+def units(gds, stray=None, cell="core"):
     """(group, letter) -> list of (x, y) of every unit label in the top cell.
 
-    A label must sit on Activ, or on PolyRes for a resistor, or the centroids would say
-    nothing about the devices; labels that do not are added to stray when it is given.
+    A label must sit on Activ, on PolyRes for a resistor or on MIM for a capacitor, or the
+    centroids would say nothing about the devices; labels that do not are added to stray
+    when it is given.
     """
     layout = db.Layout()
     layout.read(str(gds))
@@ -65,9 +71,9 @@ def units(gds, stray=None):
     index = layout.find_layer(*UNIT_LAYER)
     if index is None:
         return found
-    top = layout.cell("core")
+    top = layout.cell(cell)
     under = {}
-    for name, layer in (("device", ACTIV), ("resistor", POLY_RES)):
+    for name, layer in (("device", ACTIV), ("resistor", POLY_RES), ("capacitor", MIM)):
         layer_index = layout.find_layer(*layer)
         under[name] = db.Region(top.begin_shapes_rec(layer_index)).merged() if layer_index is not None else db.Region()
     shapes = top.begin_shapes_rec(index)
@@ -78,16 +84,16 @@ def units(gds, stray=None):
             group, letter = text.string.split()
             found[group, letter].append((text.x * layout.dbu, text.y * layout.dbu))
             spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
-            if stray is not None and spot.inside(under["resistor" if group.endswith("resistor") else "device"]).is_empty():
+            if stray is not None and spot.inside(under[kind(group)]).is_empty():
                 stray.append(text.string)
         shapes.next()
     return found
 
 
-def offsets(found):
+def offsets(found, groups=GROUPS):
     """group -> (dx, dy) from the second side's centroid to the first's."""
     result = {}
-    for group, (first, second) in GROUPS.items():
+    for group, (first, second) in groups.items():
         if not found[group, first] or not found[group, second]:
             raise AssertionError(f"{group}: no {first} or no {second} units labelled")
         centres = []
@@ -98,8 +104,8 @@ def offsets(found):
     return result
 
 
-def off_centre(found):
-    return {group: offset for group, offset in offsets(found).items()
+def off_centre(found, groups=GROUPS):
+    return {group: offset for group, offset in offsets(found, groups).items()
             if abs(offset[0]) > TOLERANCE or abs(offset[1]) > TOLERANCE}
 
 
@@ -182,3 +188,47 @@ def test_a_label_off_its_device_is_caught(tmp_path):
     stray = []
     units(tmp_path / "core.gds", stray)
     assert sorted(stray) == ["copy_n B", "mirror_n_resistor B"]
+
+
+# the network: unit resistors on a point-symmetric grid, unit MIMs in a ring of dummies
+
+NETWORK = ROOT / "layout" / "rc_net.py"
+
+
+@pytest.fixture(scope="module")
+def network_gds(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("network")
+    return draw(NETWORK, tmp / "rc_net.gds", tmp)
+
+
+def test_every_network_label_sits_on_its_unit(network_gds):
+    stray = []
+    units(network_gds, stray, "rc_net")
+    assert stray == []
+
+
+def test_network_groups_share_their_centroids(network_gds):
+    assert off_centre(units(network_gds, cell="rc_net"), NETWORK_GROUPS) == {}
+
+
+def test_network_unit_counts_follow_the_schematic(network_gds):
+    text = (ROOT / "cells" / "rc_net.sp").read_text()
+    count = {prefix: len(re.findall(rf"^{prefix}\d+ ", text, re.M)) for prefix in ("xrdn", "xrmn", "xcdm", "xcmm")}
+    found = units(network_gds, cell="rc_net")
+    drawn = {key: len(found[key]) for key in (("network_resistor", "A"), ("network_resistor", "B"),
+                                               ("network_capacitor", "A"), ("network_capacitor", "B"))}
+    assert drawn == {("network_resistor", "A"): count["xrdn"], ("network_resistor", "B"): count["xrmn"],
+                     ("network_capacitor", "A"): count["xcdm"], ("network_capacitor", "B"): count["xcmm"]}
+    # r/n holds the more units, or q_p falls near 2.3
+    assert count["xrdn"] > count["xrmn"]
+
+
+def test_a_swap_of_two_capacitor_units_is_caught(tmp_path):
+    text = NETWORK.read_text()
+    line = "A B A A A B A\n"
+    assert text.count(line) == 1, f"the script no longer holds {line!r}"
+    script = tmp_path / "rc_net.py"
+    script.write_text(text.replace(line, "B A A A A B A\n"))
+    shutil.copy(NETWORK.parent / "draw.py", tmp_path / "draw.py")
+    found = units(draw(script, tmp_path / "rc_net.gds", tmp_path), cell="rc_net")
+    assert sorted(off_centre(found, NETWORK_GROUPS)) == ["network_capacitor"]
