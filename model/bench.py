@@ -202,12 +202,14 @@ def model_pole(drawn, r_source, core_frequency, alpha, zx, yz, net_frequency, ma
         g_x, c_x = ground(net_frequency, matrix, "x", f_estimate)
         g_n1, c_n1 = ground(net_frequency, matrix, "n1", f_estimate)
         g_z, c_z = ground(net_frequency, matrix, "z", f_estimate)
+        c_nz = -conveyor.at(net_frequency, matrix[:, NODES.index("n1"), NODES.index("z")], f_estimate).imag / (
+            2.0 * math.pi * f_estimate)
         output = conveyor.at(core_frequency, yz, f_estimate) + conveyor.at(servo_frequency, servo_yz, f_estimate)
         design = Design(
             r=drawn["r"], c=drawn["c"], m=drawn["m"], n=drawn["n"], r_i=r_i, l_i=l_i,
             c_o=output.imag / (2.0 * math.pi * f_estimate) + c_z, g_o=output.real + g_z,
             alpha=alpha_dc, tau=tau, tau_pole=tau_pole, r_load=r_source + drawn["r_in"],
-            c_x=c_x, g_x=g_x, c_n1=c_n1, g_n1=g_n1)
+            c_x=c_x, g_x=g_x, c_n1=c_n1, g_n1=g_n1, c_nz=c_nz)
         f_p, q_p = network.pole(design)
         settled = abs(f_p / f_estimate - 1.0) < 1e-4
         f_estimate = f_p

@@ -16,8 +16,9 @@ class Design:
     tau_pole, when set, adds a single pole to the delay, so that the
     conveyor's gain is alpha*exp(-s*tau)/(1 + s*tau_pole) (model.network).
     l_i is the inductive part of the X port (Z_X = R_i + s*L_i), g_o the
-    conductance beside C_o at Z, and g_x and g_n1 the conductances to
-    ground at X and N1. Only model.network sees these five.
+    conductance beside C_o at Z, g_x and g_n1 the conductances to ground
+    at X and N1, and c_nz the wiring capacitance across R*n, from N1 to Z.
+    Only model.network sees these six.
     """
 
     r: float
@@ -37,6 +38,7 @@ class Design:
     g_o: float = 0.0
     g_x: float = 0.0
     g_n1: float = 0.0
+    c_nz: float = 0.0
 
     def with_values(self, **changes):
         return replace(self, **changes)

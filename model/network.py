@@ -12,11 +12,12 @@ def _matrix(design, s):
     r, c, m, n = design.r, design.c, design.m, design.n
     g_in = 0.0 if design.r_load is None else 1.0 / design.r_load
     gain = design.alpha * design.lag(s)
+    across = 1.0 / (r * n) + s * design.c_nz
     return np.array([
         [g_in + design.g_x + s * (c / m + design.c_x), -s * c / m, 0.0, 1.0],
         [1.0, 0.0, 0.0, -(design.r_i + s * design.l_i)],
-        [-s * c / m, s * (c / m + design.c_n1) + design.g_n1 + n / r + 1.0 / (r * n), -1.0 / (r * n), 0.0],
-        [0.0, -1.0 / (r * n), 1.0 / (r * n) + design.g_o + s * (c * m + design.c_o), gain],
+        [-s * c / m, s * (c / m + design.c_n1) + design.g_n1 + n / r + across, -across, 0.0],
+        [0.0, -across, across + design.g_o + s * (c * m + design.c_o), gain],
     ], dtype=complex)
 
 

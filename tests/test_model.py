@@ -120,6 +120,24 @@ def test_node_capacitance_lowers_q():
     assert with_x != pytest.approx(plain, rel=1e-4)
 
 
+def test_capacitance_across_r_times_n_lowers_q():
+    # 44 fF from N1 to Z, the first drawn network's wiring, took about 8 % off q_p in the model
+    plain = network.pole(loaded_design())
+    across = network.pole(loaded_design(c_nz=44e-15))
+    assert 0.86 < across[1] / plain[1] < 0.96
+    assert across[0] > plain[0]
+
+
+def test_capacitance_across_is_a_parallel_branch():
+    # at DC the branch is R*n alone, and at 1/(R*n*c_nz) its admittance has doubled in magnitude
+    design = loaded_design(c_nz=44e-15)
+    corner = 1.0 / (2.0 * math.pi * design.r * design.n * design.c_nz)
+    dc = network._matrix(design, 0.0)
+    at_corner = network._matrix(design, 2j * math.pi * corner)
+    assert dc[2, 2] - dc[2, 0] == pytest.approx(network._matrix(loaded_design(), 0.0)[2, 2])
+    assert abs(at_corner[3, 1]) == pytest.approx(math.sqrt(2.0) / (design.r * design.n), rel=1e-9)
+
+
 def test_zero_pair_is_a_zero_of_the_network():
     design = loaded_design(tau=0.0)
     omega, q = equations.zero(design)
