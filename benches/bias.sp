@@ -15,9 +15,11 @@ vdd_unit vddu 0 pwl(0 0 1u {supply})
 vsense_p dp mid 0
 xunit_p dp vbp vddu vddu sg13_hv_pmos w=6u l=1u
 
-* replica of the reference resistor, so the current is read with this corner's resistance
+* replica of the reference resistor, segment for segment, so the current is read with this
+* corner's resistance
 vreplica nreplica 0 0.13
-xrreplica nreplica 0 0 rppd w=1u l=50.5u
+xrreplica_1 nreplica nreplica_1 0 rppd w=1u l=25.11u
+xrreplica_2 nreplica_1 0 0 rppd w=1u l=25.11u
 
 .control
 save v(vdd) v(xbias.nref) v(vbn) v(vbp) v(vcn) v(vcp) i(vdd) i(vsense_n) i(vsense_p) i(vreplica)

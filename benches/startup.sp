@@ -19,9 +19,11 @@ ven2 ens2 0 pwl(0 0 {tramp} {vdd})
 ren2 ens2 en2 10k
 xload out out2 vcm2 en2 vdd2 0 boxkey
 
-* replica of the reference resistor, so the current is read with this corner's resistance
+* replica of the reference resistor, segment for segment, so the current is read with this
+* corner's resistance
 vreplica nreplica 0 0.13
-xrreplica nreplica 0 0 rppd w=1u l=50.5u
+xrreplica_1 nreplica nreplica_1 0 rppd w=1u l=25.11u
+xrreplica_2 nreplica_1 0 0 rppd w=1u l=25.11u
 
 * 100 us after each ramp, so the output settles through the servo's loop at every corner
 .control
