@@ -5,6 +5,12 @@ Boxkey output offset with IN at mid-rail, servo on
 vsrc src 0 dc {vdd/2}
 rs src in 500
 
+* replica of the reference resistor, segment for segment, so the current is read with this
+* corner's resistance
+vreplica nreplica 0 0.13
+xrreplica_1 nreplica nreplica_1 0 rppd w=1u l=25.11u
+xrreplica_2 nreplica_1 0 0 rppd w=1u l=25.11u
+
 .control
 option numdgt=10
 
@@ -19,11 +25,12 @@ print iz_ua iz_range_ua
 
 * a failed operating point falls back to a transient one and can leave the bias
 * off, so a short run from it must show OUT at rest and the bias at 10 uA
-save out @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
+save out xdut.xbias.nref vreplica#branch
 tran 10n 2u
 let drift = abs(v(out)-op1.vout_op)
 let out_drift_mv = 1000*vecmax(drift)
-let bias_ua = 1e6*@n.xdut.xbias.xmn1.nsg13_hv_nmos[ids][length(time)-1]
+let rref = -0.13/i(vreplica)[length(time)-1]
+let bias_ua = 1e6*v(xdut.xbias.nref)[length(time)-1]/rref
 print out_drift_mv bias_ua
 
 * the offset and the servo's use are withheld from a run that is not at rest or not biased,

@@ -11,17 +11,22 @@ REPLICAS = [
     ("benches/core.sp", "xrreplica", "cells/ccii.sp", "xrpdiode"),
     ("benches/bias.sp", "xrreplica", "cells/bias.sp", "xrref"),
     ("benches/startup.sp", "xrreplica", "cells/bias.sp", "xrref"),
+    ("benches/offset.sp", "xrreplica", "cells/bias.sp", "xrref"),
 ]
 
 
 def size(path, name, kind="rppd"):
+    """w and l of an instance, or a list of them for one drawn as segments name_1, name_2 and on."""
+    found = []
     for line in (ROOT / path).read_text().splitlines():
         words = line.split(";")[0].split()
-        if words and words[0] == name:
-            assert kind in words, f"{path}: {name} is not a {kind} device"
-            return {key: value for key, value in (word.split("=") for word in words if "=" in word)
-                    if key in ("w", "l")}
-    raise AssertionError(f"{path}: no instance {name}")
+        if words and (words[0] == name or words[0].rsplit("_", 1) == [name, str(len(found) + 1)]):
+            assert kind in words, f"{path}: {words[0]} is not a {kind} device"
+            found.append({key: value for key, value in (word.split("=") for word in words if "=" in word)
+                          if key in ("w", "l")})
+    if not found:
+        raise AssertionError(f"{path}: no instance {name}")
+    return found[0] if len(found) == 1 else found
 
 
 @pytest.mark.parametrize("bench, replica, cell, resistor", REPLICAS)
