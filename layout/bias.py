@@ -93,17 +93,18 @@ def track(net, y, pins):
 
 # device rows
 
-def row(devices, x0, y0, tap_net, kind, wells=None):
+def row(devices, x0, y0, tap_net, kind, pmos=False):
     """One row with its source and drain tracks below and its gate tracks and tap above.
 
     devices is a list of (letter, name, fingers, well); well names the nwell of a pmos.
-    Strips and gates on the tap's net run straight up into the tap. Returns the row's top.
+    Strips and gates on the tap's net run straight up into the tap. Returns the top of the
+    tap and the placed devices.
     """
     placed, x = [], x0
     for letter, name, fingers, well in devices:
         device = mos(name, x, y0, fingers)
         placed.append((letter, name, device, well))
-        x = device.right + (SPACE if wells is None or well == "VDD" else 2 * draw.WELL + draw.WELL_GAP)
+        x = device.right + (SPACE if not pmos or well == "VDD" else 2 * draw.WELL + draw.WELL_GAP)
         if letter != "D":
             canvas.mark(kind, letter, (device.x + device.right) / 2, (device.y + device.top) / 2)
     top = max(device.top for _, _, device, _ in placed)
@@ -150,8 +151,8 @@ def row(devices, x0, y0, tap_net, kind, wells=None):
         groups.setdefault(well or tap_net, []).append(device)
     for net, group in groups.items():
         left, right = group[0].x, group[-1].right
-        centre = canvas.tap("ntap1" if wells is not None else "ptap1", net, left, right, tap_y)
-        if wells is not None and net not in SUPPLIES:
+        centre = canvas.tap("ntap1" if pmos else "ptap1", net, left, right, tap_y)
+        if pmos and net not in SUPPLIES:
             box("nwell", group[0].x - draw.WELL, y0 - draw.WELL, group[-1].right + draw.WELL, tap_y + 1 + draw.WELL)
         if net in SUPPLIES:
             supply_strap(net, right, centre)
@@ -186,13 +187,13 @@ y, cascode_row = row(cascode, x0, y + 4.8, "VSS", "cascode")
 mirror = [("P", "xmp2c", 1, "np2"), ("Q", "xmp4", 1, "ncp")]
 mirror += [(letter, MIRROR_DEVICES.get(letter, "xmp1"), 1, "VDD") for letter in MIRROR.split()]
 pmos_y = y + 6.5
-y, mirror_row = row(mirror, x0 + draw.WELL, pmos_y, "VDD", "mirror", wells=True)
+y, mirror_row = row(mirror, x0 + draw.WELL, pmos_y, "VDD", "mirror", pmos=True)
 vdd_devices = [device for letter, _, device, well in mirror_row if well == "VDD"]
 vdd_left = vdd_devices[0].x
 
 # the two long pull-up devices, each on a row of its own inside the VDD well
-y, _ = row([("U", "xmpull1", 1, "VDD")], vdd_left, y + 2.4, "VDD", "pull", wells=True)
-y, _ = row([("U", "xmpull2", 1, "VDD")], vdd_left, y + 2.0, "VDD", "pull", wells=True)
+y, _ = row([("U", "xmpull1", 1, "VDD")], vdd_left, y + 2.4, "VDD", "pull", pmos=True)
+y, _ = row([("U", "xmpull2", 1, "VDD")], vdd_left, y + 2.0, "VDD", "pull", pmos=True)
 box("nwell", vdd_left - draw.WELL, pmos_y - draw.WELL,
     max(vdd_devices[-1].right, vdd_left + 10.68) + draw.WELL, y + draw.WELL)
 left_top = y + draw.WELL
