@@ -1,55 +1,67 @@
-* buffer: class-ab source follower with matched level shifts
+* buffer: pmos source follower with matched level shifts
 
 .subckt buffer IN OUT VBN VBP VDD VSS
 
 * copy of IN
-* xmnin and xmnup share a p-well and a current density, so their gate-source voltages cancel and copy sits on IN
-xmnin cascode IN shift shift sg13_hv_nmos w=30u l=0.5u ; 3 units, wide for matching and for headroom at shift
-xmnup copy copy shift shift sg13_hv_nmos w=30u l=0.5u ; same density as xmnin
-xmncas VDD gate_n cascode copy sg13_hv_nmos w=24u l=1u ; density of xmnshift, holds the drain of xmnin near copy
-xmnsink shift VBN VSS VSS sg13_hv_nmos w=4u l=2u m=6 ; 6 units, xmnin and xmnup
+* every pmos sits in a well on its own source, so no device sees body effect and the buffer needs no
+* isolated p-well. xmpin and xmpup run at one density from shift, so copy sits on IN.
+xmpin1 cascode IN shift shift sg13_hv_pmos w=10u l=0.5u ; 6 units of 10 um, interleaved with xmpup about a common centre
+xmpin2 cascode IN shift shift sg13_hv_pmos w=10u l=0.5u
+xmpin3 cascode IN shift shift sg13_hv_pmos w=10u l=0.5u
+xmpin4 cascode IN shift shift sg13_hv_pmos w=10u l=0.5u
+xmpin5 cascode IN shift shift sg13_hv_pmos w=10u l=0.5u
+xmpin6 cascode IN shift shift sg13_hv_pmos w=10u l=0.5u
+xmpup1 copy copy shift shift sg13_hv_pmos w=10u l=0.5u ; same units as xmpin
+xmpup2 copy copy shift shift sg13_hv_pmos w=10u l=0.5u
+xmpup3 copy copy shift shift sg13_hv_pmos w=10u l=0.5u
+xmpup4 copy copy shift shift sg13_hv_pmos w=10u l=0.5u
+xmpup5 copy copy shift shift sg13_hv_pmos w=10u l=0.5u
+xmpup6 copy copy shift shift sg13_hv_pmos w=10u l=0.5u
+xmpcas VSS gate_p cascode cascode sg13_hv_pmos w=42u l=0.4u ng=3 ; density of xmpshift, holds the drain of xmpin on copy
 
-* pmos reference
-* every current in the cell is a count of the same nmos unit, so the ratios do not depend on how the bias splits
-* between VBN and VBP, and VBP is left unconnected. the units are the bias unit's aspect at four times its
-* area, for matching.
-xmnref ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u m=2 ; 2 units, halves the reference mismatch
-xmncref ref IN ref_sink shift sg13_hv_nmos w=8u l=0.5u ; 2.5 times the density of xmnin
-xmpref ref ref VDD VDD sg13_hv_pmos w=12u l=1u m=2 ; half the density of a bias unit, for headroom under gate_n
-xmptop gate_n ref VDD VDD sg13_hv_pmos w=12u l=1u m=5 ; 5 units, 2 go on through xmpshift and 3 through xmnup
+* current sources
+* every pmos source is a unit of one reference, and the reference is fed by two nmos units of the
+* same aspect as the sinks, so the ratios do not depend on how the bias splits between VBN and VBP.
+* VBP is left unconnected.
+xmnref1 ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u ; bias unit aspect at four times its area
+xmnref2 ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u
+xmncref ref IN ref_sink VSS sg13_hv_nmos w=48u l=0.5u ng=4 ; wide, so ref_sink keeps headroom at 125 C with its body on VSS
+xmpref1 ref ref VDD VDD sg13_hv_pmos w=12u l=1u ; 2 units
+xmpref2 ref ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmpsrc1 shift ref VDD VDD sg13_hv_pmos w=12u l=1u ; 6 units, 3 through xmpin and 3 through xmpup
+xmpsrc2 shift ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmpsrc3 shift ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmpsrc4 shift ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmpsrc5 shift ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmpsrc6 shift ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop1 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u ; 12 units, the output current
+xmptop2 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop3 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop4 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop5 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop6 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop7 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop8 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop9 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop10 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop11 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+xmptop12 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 
-* the reference cascode follows IN, so the reference unit swings with the sinks and its channel-length modulation
-* matches theirs. it runs denser than xmnin, so the unit sits a little below shift, and the extra modulation
-* makes up for that of xmptop and holds hd3 at ss, bcs passives, 125 C and 3.0 V.
+* the reference cascode follows IN, so the reference unit swings with the sinks under gate_p and
+* its channel-length modulation matches theirs. with its gate on shift hd3 rose by about 15 dB at
+* ss, bcs passives, 125 C and 3.0 V.
 
-* level shifts to the output gates
-xmnshift gate_n gate_n copy copy sg13_hv_nmos w=40u l=1u ng=5 ; 5 units, 5 fingers of xmnout
-xmpshift gate_p gate_p copy copy sg13_hv_pmos w=14u l=0.4u ng=2 ; 2 units, 2 fingers of xmpout
-xmnsinkp gate_p VBN VSS VSS sg13_hv_nmos w=4u l=2u m=2 ; 2 units
+* level shift to the output gate
+xmpshift gate_p gate_p copy copy sg13_hv_pmos w=42u l=0.4u ng=3 ; 3 fingers of xmpout, 3 units
+xmnsinkp1 gate_p VBN VSS VSS sg13_hv_nmos w=4u l=2u ; 3 units
+xmnsinkp2 gate_p VBN VSS VSS sg13_hv_nmos w=4u l=2u
+xmnsinkp3 gate_p VBN VSS VSS sg13_hv_nmos w=4u l=2u
 
-* output pair
-* l of 1 um on the nmos side and 0.4 um on the pmos side make the drain-voltage errors of the two output devices
-* cancel, because each runs at half the supply against a diode at its own gate-source voltage
-xmnout VDD gate_n OUT OUT sg13_hv_nmos w=80u l=1u ng=10 ; 10 fingers against 5, so 10 units
-xmpout VSS gate_p OUT OUT sg13_hv_pmos w=70u l=0.4u ng=10 ; 10 fingers against 2, so 10 units
-
-* isolated p-wells
-* no deep n-well sits on VDD, where it would couple the supply into OUT and shift. each is tied to a node
-* that follows IN above its p-well (gate_n over copy and OUT, copy over shift), so the junctions stay
-* reverse biased and the well capacitance is not charged through the chain.
-xiso_shift shift copy VSS isolbox w=11u l=12u
-xiso_copy copy gate_n VSS isolbox w=17u l=13u
-xiso_out OUT gate_n VSS isolbox w=18u l=12u
-
-* wire loads
-xcw_in IN VSS cparasitic c=2f
-xcw_shift shift VSS cparasitic c=3f
-xcw_copy copy VSS cparasitic c=3f
-xcw_cascode cascode VSS cparasitic c=2f
-xcw_ref_sink ref_sink VSS cparasitic c=1f
-xcw_ref ref VSS cparasitic c=2f
-xcw_gate_n gate_n VSS cparasitic c=3f
-xcw_gate_p gate_p VSS cparasitic c=3f
-xcw_out OUT VSS cparasitic c=10f
+* output follower
+* xmpoc has its gate on VSS, so the drain of xmpout sits one vsg above ground and its vds is
+* close to that of xmpshift, which holds the level shift under 3 mV at every corner
+xmpouta drain_out gate_p OUT OUT sg13_hv_pmos w=84u l=0.4u ng=6 ; 12 fingers against 3, so 12 units, in two halves about xmpshift
+xmpoutb drain_out gate_p OUT OUT sg13_hv_pmos w=84u l=0.4u ng=6
+xmpoc VSS VSS drain_out drain_out sg13_hv_pmos w=168u l=0.4u ng=12 ; density of xmpout
 
 .ends buffer
