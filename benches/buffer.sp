@@ -26,21 +26,6 @@ cnext out 0 5f
 
 .control
 save v(in) v(out) v(source) i(vdd)
-* vds - vdsat of every device, from psp's vsat
-save @n.xbuf.xmnin.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmnup.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmncas.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmnsink.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmnref.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmncref.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmnshift.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmnsinkp.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmnout.nsg13_hv_nmos[vsat]
-save @n.xbuf.xmpref.nsg13_hv_pmos[vsat]
-save @n.xbuf.xmptop.nsg13_hv_pmos[vsat]
-save @n.xbuf.xmpshift.nsg13_hv_pmos[vsat]
-save @n.xbuf.xmpout.nsg13_hv_pmos[vsat]
-
 * tone, four whole periods after 1 us of settling
 tran 0.2n 3u 0 0.2n
 * the dc is removed first because it leaks into the harmonic sums at about -90 dB of itself
@@ -68,24 +53,6 @@ let third_out = sqrt(out3_sin_avg^2 + out3_cos_avg^2)
 let gain_db = 20*log10(fund_out/fund_in)
 let hd3_dbc = 20*log10(third_out/fund_out)
 print gain_db hd3_dbc
-
-* smallest saturation margin over the tone
-meas tran margin_nin min @n.xbuf.xmnin.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_nup min @n.xbuf.xmnup.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_ncas min @n.xbuf.xmncas.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_nsink min @n.xbuf.xmnsink.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_nref min @n.xbuf.xmnref.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_ncref min @n.xbuf.xmncref.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_nshift min @n.xbuf.xmnshift.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_nsinkp min @n.xbuf.xmnsinkp.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_nout min @n.xbuf.xmnout.nsg13_hv_nmos[vsat] from=1u to=3u
-meas tran margin_pref min @n.xbuf.xmpref.nsg13_hv_pmos[vsat] from=1u to=3u
-meas tran margin_ptop min @n.xbuf.xmptop.nsg13_hv_pmos[vsat] from=1u to=3u
-meas tran margin_pshift min @n.xbuf.xmpshift.nsg13_hv_pmos[vsat] from=1u to=3u
-meas tran margin_pout min @n.xbuf.xmpout.nsg13_hv_pmos[vsat] from=1u to=3u
-compose margins values $&margin_nin $&margin_nup $&margin_ncas $&margin_nsink $&margin_nref $&margin_ncref $&margin_nshift $&margin_nsinkp $&margin_nout $&margin_pref $&margin_ptop $&margin_pshift $&margin_pout
-let margin_mv = vecmin(margins)*1e3
-print margin_mv
 
 * idle offset and supply current
 alterparam amplitude=0

@@ -25,7 +25,7 @@ xmpcas VSS gate_p cascode cascode sg13_hv_pmos w=42u l=0.4u ng=3 ; density of xm
 * VBP is left unconnected.
 xmnref1 ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u ; bias unit aspect at four times its area
 xmnref2 ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u
-xmncref ref IN ref_sink VSS sg13_hv_nmos w=48u l=0.5u ng=4 ; wide, so ref_sink keeps headroom at 125 C with its body on VSS
+xmncref ref copy ref_sink VSS sg13_hv_nmos w=48u l=0.5u ng=4 ; wide, so ref_sink keeps headroom at 125 C with its body on VSS
 xmpref1 ref ref VDD VDD sg13_hv_pmos w=12u l=1u ; 2 units
 xmpref2 ref ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmpsrc1 shift ref VDD VDD sg13_hv_pmos w=12u l=1u ; 6 units, 3 through xmpin and 3 through xmpup
@@ -47,7 +47,7 @@ xmptop10 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmptop11 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmptop12 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 
-* the reference cascode follows IN, so the reference unit swings with the sinks under gate_p and
+* the reference cascode follows copy, so the reference unit swings with the sinks under gate_p and
 * its channel-length modulation matches theirs. with its gate on shift hd3 rose by about 15 dB at
 * ss, bcs passives, 125 C and 3.0 V.
 

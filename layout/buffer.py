@@ -127,7 +127,7 @@ def sink_row(y):
     track("ref", level["ref"], strips(cascode, level["ref"], False))
     top = max(unit.top for unit in placed["S"] + [cascode])
     gates("VBN", placed["R"] + placed["S"], top + 1.2)
-    gates("IN", [cascode], top + 2.1)
+    gates("copy", [cascode], top + 2.1)
     rails["VSS"] = tap_y
     return top + 2.1, right
 

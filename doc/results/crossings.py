@@ -10,7 +10,7 @@ CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "slow_hot_low_r",
            "fast_hot_low_v", "sf", "fs", "fast_cold_high_r", "slow_cold_high_v", "fast_hot_low_r"]
 BENCHES = ["ac", "tran", "step", "offset", "startup", "core", "bias", "buffer", "servo", "psrr"]
 CORE_FIGURES = ["iq_ua", "ri_ohm", "ri_ratio", "alpha_i", "tau_ns", "phase_deg", "co_ff"]
-BUFFER_FIGURES = ["vos_mv", "gain_db", "hd3_dbc", "cin_ff", "margin_mv"]
+BUFFER_FIGURES = ["vos_mv", "gain_db", "hd3_dbc", "cin_ff"]
 MARGIN_TARGET_MV = 50.0
 RI_RATIO_SPREAD = 0.10
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -180,7 +180,7 @@ def main(arguments=None):
         "Saturation margin (margin testbench, schematic)",
         "-----------------------------------------------",
         "",
-        "Smallest vds - vdsat in mV of each core device over four periods of the 0.5 Vpp tone at 2 MHz. "
+        "Smallest vds - vdsat in mV of each core and buffer device over four periods of the 0.5 Vpp tone at 2 MHz. "
         f"Figures under {MARGIN_TARGET_MV:.0f} mV are in bold.",
         "",
         *margins,

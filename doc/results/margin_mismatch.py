@@ -92,7 +92,7 @@ def main(arguments=None):
         f"as in every testbench of the fixture. The netlist was {netlist}, because the testbench probes "
         "devices by name.",
         "",
-        "Each cell is the smallest vds - vdsat in mV of one core device over four periods of the 0.5 Vpp tone "
+        "Each cell is the smallest vds - vdsat in mV of one core or buffer device over four periods of the 0.5 Vpp tone "
         f"at 2 MHz, read from PSP's vsat. Sample figures under {TARGET_MV:.0f} mV and figures without mismatch "
         f"under {NOMINAL_TARGET_MV:.0f} mV are in bold.",
         "",
