@@ -25,7 +25,10 @@ xmpcas VSS gate_p cascode cascode sg13_hv_pmos w=42u l=0.4u ng=3 ; density of xm
 * VBP is left unconnected.
 xmnref1 ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u ; bias unit aspect at four times its area
 xmnref2 ref_sink VBN VSS VSS sg13_hv_nmos w=4u l=2u
-xmncref ref copy ref_sink VSS sg13_hv_nmos w=48u l=0.5u ng=4 ; wide, so ref_sink keeps headroom at 125 C with its body on VSS
+xmncref ref copy ref_sink VSS sg13_hv_nmos w=48u l=0.5u ng=8 ; wide, so ref_sink keeps headroom at 125 C with its body on VSS
+* copy low is a second stable state with every mirror off, because xmncref then carries no
+* reference current. xmnstart, gated from IN, always passes some, so the buffer leaves that state.
+xmnstart ref IN ref_sink VSS sg13_hv_nmos w=4u l=2u ; one sink unit
 xmpref1 ref ref VDD VDD sg13_hv_pmos w=12u l=1u ; 2 units
 xmpref2 ref ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmpsrc1 shift ref VDD VDD sg13_hv_pmos w=12u l=1u ; 6 units, 3 through xmpin and 3 through xmpup
@@ -46,6 +49,14 @@ xmptop9 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmptop10 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmptop11 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
 xmptop12 OUT ref VDD VDD sg13_hv_pmos w=12u l=1u
+
+* ref decoupling
+* the overlap of the 18 source units and the drain of xmncref load ref towards ground, and the
+* mirror copies that current into shift and OUT with a gain of nine, which set VDD to OUT above
+* 10 MHz. gate capacitance to VDD keeps ref on VDD there. two units moved psrr_db at tt from
+* -1.5 dB to +1.1 dB on the schematic.
+xmpdec1 VDD ref VDD VDD sg13_hv_pmos w=12u l=10u ; 2 units of about 0.36 pF, at the ends of the source row
+xmpdec2 VDD ref VDD VDD sg13_hv_pmos w=12u l=10u
 
 * the reference cascode follows copy, so the reference unit swings with the sinks under gate_p and
 * its channel-length modulation matches theirs. with its gate on shift hd3 rose by about 15 dB at

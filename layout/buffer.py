@@ -5,16 +5,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 
 # matched rows, left to right (D dummy)
-SOURCES = "D T S T T R T S T T S S T T S T R T T S T D"  # R reference, S shift source, T output source
+SOURCES = "C D T S T T R T S T T S S T T S T R T T S T D C"  # R reference, S shift source, T output source, C decoupling
 COPY = "D A B B A A B B A A B B A D"  # A xmpin unit, B xmpup unit
 SINKS = "D S R S R S D"  # R reference unit, S gate_p sink
 
 GAP = 0.8  # tap strip to device row
 SPACE = 0.7  # devices side by side (pSD.b)
-ROW_GAP = 3.2  # gate channel and well spacing between rows
+ROW_GAP = 2.4  # well spacing between tiers, above the gate tracks
 TRACK = 0.38
 LEVEL = 0.9  # track pitch inside a row
-TRUNK_PITCH = 1.2
+TRUNK_PITCH = 0.8
 TRUNKS = "VSS VDD IN OUT VBN VBP ref ref_sink gate_p shift cascode copy drain_out".split()
 PORTS = "IN OUT VBN VBP VDD VSS".split()
 
@@ -96,10 +96,10 @@ def well(net, devices, y, right=None):
 
 # nmos row: reference and gate_p sinks interleaved, the reference cascode beside them
 
-def sink_row(y):
+def sink_row(x0, y):
     y0 = y + 1 + GAP
     tap_y = y + 0.5
-    x = left + 0.5
+    x = x0 + 0.5
     placed = {}
     count = {"R": 0, "S": 0}
     for letter in SINKS.split():
@@ -114,31 +114,33 @@ def sink_row(y):
             canvas.mark("sinks", letter, middle(unit.fingers[0]), (unit.y + unit.top) / 2)
         x = unit.right + SPACE
     cascode = device("xmncref", x + 1.0, y0)
-    right = cascode.right + 0.3
-    canvas.tap("ptap1", "VSS", left, right, y)
+    start = device("xmnstart", cascode.right + SPACE, y0)
+    right = start.right + 0.3
+    canvas.tap("ptap1", "VSS", x0, right, y)
     level = levels(y0, ["ref_sink", "gate_p", "ref"], first=0.8)
     for unit in placed["R"] + placed["S"]:
         to_tap("VSS", unit, tap_y)
     for unit in placed["D"]:
         dummy("VSS", unit, tap_y)
     track("ref_sink", level["ref_sink"], [pin for unit in placed["R"] for pin in strips(unit, level["ref_sink"], False)]
-          + strips(cascode, level["ref_sink"]))
+          + strips(cascode, level["ref_sink"]) + strips(start, level["ref_sink"]))
     track("gate_p", level["gate_p"], [pin for unit in placed["S"] for pin in strips(unit, level["gate_p"], False)])
-    track("ref", level["ref"], strips(cascode, level["ref"], False))
+    track("ref", level["ref"], strips(cascode, level["ref"], False) + strips(start, level["ref"], False))
     top = max(unit.top for unit in placed["S"] + [cascode])
     gates("VBN", placed["R"] + placed["S"], top + 1.2)
     gates("copy", [cascode], top + 2.1)
+    gates("IN", [start], top + 3.0)
     rails["VSS"] = tap_y
-    return top + 2.1, right
+    return top + 3.0, right
 
 
 # pmos current sources, one well on VDD
 
-def source_row(y):
+def source_row(x0, y, first):
     y0 = y + draw.WELL + 1 + GAP
-    x = left + draw.WELL + 0.5
-    names = {"R": "xmpref", "S": "xmpsrc", "T": "xmptop", "D": "xmpref1"}
-    count = {"R": 0, "S": 0, "T": 0}
+    x = x0 + draw.WELL + 0.5
+    names = {"R": "xmpref", "S": "xmpsrc", "T": "xmptop", "D": "xmpref1", "C": "xmpdec"}
+    count = {"R": 0, "S": 0, "T": 0, "C": 0}
     placed = {}
     row = []
     for letter in SOURCES.split():
@@ -150,7 +152,7 @@ def source_row(y):
         unit = device(name, x, y0)
         row.append(unit)
         placed.setdefault(letter, []).append(unit)
-        if letter != "D":
+        if letter not in "DC":
             canvas.mark("sources", letter, middle(unit.fingers[0]), (unit.y + unit.top) / 2)
         x = unit.right + SPACE
     tap_y = well("VDD", row, y)
@@ -160,21 +162,25 @@ def source_row(y):
         to_tap("VDD", unit, tap_y)
     for unit in placed["D"]:
         dummy("VDD", unit, tap_y)
-    level = levels(y0, ["ref", "shift", "OUT"], first=2.0)
+    for unit in placed["C"]:
+        for x_strip in unit.strips:
+            canvas.strip("VDD", x_strip, tap_y, unit.y)
+    level = levels(y0, ["ref", "shift", "OUT"], first)
     for letter, net in (("R", "ref"), ("S", "shift"), ("T", "OUT")):
         track(net, level[net], [pin for unit in placed[letter] for pin in strips(unit, level[net], False)])
 
     # one strap over every active finger, broken at the dummies
     bar = canvas.gate("ref", active)
-    track("ref", bar + 1.0, [(middle(active[0].fingers[0]), bar)])
+    track("ref", bar + 1.0, [(middle(active[0].fingers[0]), bar)]
+          + [(middle(unit.fingers[0]), canvas.gate("ref", [unit])) for unit in placed["C"]])
     return row[0].top + draw.WELL, row[-1].right + draw.WELL
 
 
 # copy pair, one well on shift
 
-def copy_row(y):
+def copy_row(x0, y, first):
     y0 = y + draw.WELL + 1 + GAP
-    x = left + draw.WELL + 0.5
+    x = x0 + draw.WELL + 0.5
     count = {"A": 0, "B": 0}
     placed = {}
     row = []
@@ -195,7 +201,7 @@ def copy_row(y):
         to_tap("shift", unit, tap_y)
     for unit in placed["D"]:
         dummy("shift", unit, tap_y)
-    level = levels(y0, ["shift", "cascode", "copy"], first=2.0)
+    level = levels(y0, ["shift", "cascode", "copy"], first)
     track("shift", level["shift"], [pin for unit in placed["A"] + placed["B"] for pin in strips(unit, level["shift"])])
     track("cascode", level["cascode"], [pin for unit in placed["A"] for pin in strips(unit, level["cascode"], False)])
     track("copy", level["copy"], [pin for unit in placed["B"] for pin in strips(unit, level["copy"], False)])
@@ -207,15 +213,15 @@ def copy_row(y):
 
 # level shift between the two halves of the output follower, each in a well on its own source
 
-def output_row(y):
+def output_row(x0, y, first):
     y0 = y + draw.WELL + 1 + GAP
-    x = left + draw.WELL + 0.5
+    x = x0 + draw.WELL + 0.5
     groups = []
     for name, net in (("xmpouta", "OUT"), ("xmpshift", "copy"), ("xmpoutb", "OUT")):
         placed = device(name, x, y0)
         groups.append((placed, net))
         x = placed.right + 2 * draw.WELL + draw.WELL_GAP
-    level = levels(y0, ["OUT", "drain_out", "copy", "gate_p"], first=2.0)
+    level = levels(y0, ["OUT", "drain_out", "copy", "gate_p"], first)
     for placed, net in groups:
         tap_y = well(net, [placed], y)
         to_tap(net, placed, tap_y)
@@ -231,12 +237,12 @@ def output_row(y):
 
 # cascodes, each in a well on its own source
 
-def cascode_row(y):
+def cascode_row(x0, y, first):
     y0 = y + draw.WELL + 1 + GAP
-    x = left + draw.WELL + 0.5
+    x = x0 + draw.WELL + 0.5
     holder = device("xmpcas", x, y0)
     output = device("xmpoc", holder.right + 2 * draw.WELL + draw.WELL_GAP, y0)
-    level = levels(y0, ["cascode", "drain_out", "VSS"], first=2.0)
+    level = levels(y0, ["cascode", "drain_out", "VSS"], first)
     for placed, net in ((holder, "cascode"), (output, "drain_out")):
         tap_y = well(net, [placed], y)
         to_tap(net, placed, tap_y)
@@ -247,14 +253,17 @@ def cascode_row(y):
     return holder.top + 2.1, output.right + draw.WELL
 
 
-# floorplan: trunk channel on the left, rows stacked upwards from the ground tap
+# floorplan: trunk channel on the left, the sinks at the bottom, the copy pair, output follower and
+# cascodes side by side in the middle tier, the current sources on top
 
-edges = []
-y, right = sink_row(0.0)
-edges.append(right)
-for row in (cascode_row, output_row, copy_row, source_row):
-    y, right = row(y + ROW_GAP)
-    edges.append(right)
+y, _ = sink_row(left, 0.0)
+x = left
+top = y
+for row, first in ((copy_row, 2.0), (output_row, 4.7), (cascode_row, 8.3)):
+    row_top, right = row(x, y + ROW_GAP, first)
+    top = max(top, row_top)
+    x = right + draw.WELL_GAP - 0.5
+source_row(left, top + ROW_GAP, 2.0)
 
 # tracks out to the trunks
 spans = {}
