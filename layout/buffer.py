@@ -127,11 +127,10 @@ def sink_row(x0, y):
     track("gate_p", level["gate_p"], [pin for unit in placed["S"] for pin in strips(unit, level["gate_p"], False)])
     track("ref", level["ref"], strips(cascode, level["ref"], False) + strips(start, level["ref"], False))
     top = max(unit.top for unit in placed["S"] + [cascode])
-    gates("VBN", placed["R"] + placed["S"], top + 1.2)
+    gates("VBN", placed["R"] + placed["S"] + [start], top + 1.2)
     gates("copy", [cascode], top + 2.1)
-    gates("IN", [start], top + 3.0)
     rails["VSS"] = tap_y
-    return top + 3.0, right
+    return top + 2.1, right
 
 
 # pmos current sources, one well on VDD
