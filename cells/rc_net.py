@@ -10,14 +10,15 @@ SHEET, HEADS = 129.2, 35.0
 AREA_CAP, EDGE_CAP = 1.5e-15, 0.04e-15
 
 # predistorted values, from the last step in doc/predistortion/
-R_OVER_N = 8481.7
-R_TIMES_N = 6316.0
-R_IN = 12877.0
+R_OVER_N = 8935.41
+R_TIMES_N = 5338.37
+R_IN = 13329.4
 C, M = 1e-12, 0.6
 
-# r/n and r*n share one unit. the counts are the pair nearest 1/n^2 with a unit of 1.5 um or more,
-# and r/n must always have the more units (21 of 16 the other way round gives q_p near 2.3).
-DIVIDED_UNITS, TIMES_UNITS = 35, 26
+# r/n and r*n share one unit, 2.5 um long or more, so that heads and links stay a small part of
+# each unit's capacitance. r/n must always have the more units (21 of 16 the other way round gives
+# q_p near 2.3).
+MINIMUM_UNIT = 2.5
 INPUT_SEGMENTS = 7
 # c/m and c*m as 25:9 units, 1/m^2 exactly
 DIVIDED_CAPS, TIMES_CAPS = 25, 9
@@ -31,6 +32,29 @@ def length(ohms):
 
 def side(farads):
     return round((-4 * EDGE_CAP + math.sqrt(16 * EDGE_CAP**2 + 4 * AREA_CAP * farads)) / (2 * AREA_CAP) / 0.005) * 0.005
+
+
+def unit_counts():
+    """(r/n units, r*n units) nearest 1/n^2 among the counts whose unit is long enough.
+
+    Two odd counts cannot share the grid's one centre, so that pair is left out.
+    """
+    best = None
+    for divided in range(2, 40):
+        if length(R_OVER_N / divided) < MINIMUM_UNIT:
+            continue
+        for times in range(1, divided):
+            if divided % 2 == 1 and times % 2 == 1:
+                continue
+            error = abs(times / divided * R_OVER_N / R_TIMES_N - 1)
+            if best is None or error < best[0] - 1e-9:
+                best = (error, divided, times)
+    if best is None:
+        raise SystemExit("no unit count gives a unit long enough")
+    return best[1], best[2]
+
+
+DIVIDED_UNITS, TIMES_UNITS = unit_counts()
 
 
 def resistor_grid():
@@ -47,6 +71,8 @@ def main():
     cap = side(C / M / DIVIDED_CAPS)
     if DIVIDED_UNITS <= TIMES_UNITS:
         raise SystemExit("r/n must have more units than r*n")
+    if DIVIDED_UNITS % 2 == 1 and TIMES_UNITS % 2 == 1:
+        raise SystemExit("two odd unit counts cannot share the grid's centre")
     _, resistor_dummies = resistor_grid()
     cap_dummies = (CAP_COLUMNS + 2) * (CAP_ROWS + 2) - DIVIDED_CAPS - TIMES_CAPS
 

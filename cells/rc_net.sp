@@ -3,79 +3,34 @@
 
 .subckt rc_net IN X N1 Z VCM VSS
 
-* r_in 12875 ohm in straight segments
-xrin1 IN rin1 VSS rppd w=2u l=13.965u b=0 ; -0.1 dB from in to out with the buffer's loss
-xrin2 rin1 rin2 VSS rppd w=2u l=13.965u b=0
-xrin3 rin2 rin3 VSS rppd w=2u l=13.965u b=0
-xrin4 rin3 rin4 VSS rppd w=2u l=13.965u b=0
-xrin5 rin4 rin5 VSS rppd w=2u l=13.965u b=0
-xrin6 rin5 rin6 VSS rppd w=2u l=13.965u b=0
-xrin7 rin6 X VSS rppd w=2u l=13.965u b=0
+* r_in 13327 ohm in straight segments
+xrin1 IN rin1 VSS rppd w=2u l=14.465u b=0 ; -0.1 dB from in to out with the buffer's loss
+xrin2 rin1 rin2 VSS rppd w=2u l=14.465u b=0
+xrin3 rin2 rin3 VSS rppd w=2u l=14.465u b=0
+xrin4 rin3 rin4 VSS rppd w=2u l=14.465u b=0
+xrin5 rin4 rin5 VSS rppd w=2u l=14.465u b=0
+xrin6 rin5 rin6 VSS rppd w=2u l=14.465u b=0
+xrin7 rin6 X VSS rppd w=2u l=14.465u b=0
 
-* r/n, 35 units of 242.4 ohm
-xrdn1 N1 rdn1 VSS rppd w=2u l=1.605u b=0 ; 8483 ohm
-xrdn2 rdn1 rdn2 VSS rppd w=2u l=1.605u b=0
-xrdn3 rdn2 rdn3 VSS rppd w=2u l=1.605u b=0
-xrdn4 rdn3 rdn4 VSS rppd w=2u l=1.605u b=0
-xrdn5 rdn4 rdn5 VSS rppd w=2u l=1.605u b=0
-xrdn6 rdn5 rdn6 VSS rppd w=2u l=1.605u b=0
-xrdn7 rdn6 rdn7 VSS rppd w=2u l=1.605u b=0
-xrdn8 rdn7 rdn8 VSS rppd w=2u l=1.605u b=0
-xrdn9 rdn8 rdn9 VSS rppd w=2u l=1.605u b=0
-xrdn10 rdn9 rdn10 VSS rppd w=2u l=1.605u b=0
-xrdn11 rdn10 rdn11 VSS rppd w=2u l=1.605u b=0
-xrdn12 rdn11 rdn12 VSS rppd w=2u l=1.605u b=0
-xrdn13 rdn12 rdn13 VSS rppd w=2u l=1.605u b=0
-xrdn14 rdn13 rdn14 VSS rppd w=2u l=1.605u b=0
-xrdn15 rdn14 rdn15 VSS rppd w=2u l=1.605u b=0
-xrdn16 rdn15 rdn16 VSS rppd w=2u l=1.605u b=0
-xrdn17 rdn16 rdn17 VSS rppd w=2u l=1.605u b=0
-xrdn18 rdn17 rdn18 VSS rppd w=2u l=1.605u b=0
-xrdn19 rdn18 rdn19 VSS rppd w=2u l=1.605u b=0
-xrdn20 rdn19 rdn20 VSS rppd w=2u l=1.605u b=0
-xrdn21 rdn20 rdn21 VSS rppd w=2u l=1.605u b=0
-xrdn22 rdn21 rdn22 VSS rppd w=2u l=1.605u b=0
-xrdn23 rdn22 rdn23 VSS rppd w=2u l=1.605u b=0
-xrdn24 rdn23 rdn24 VSS rppd w=2u l=1.605u b=0
-xrdn25 rdn24 rdn25 VSS rppd w=2u l=1.605u b=0
-xrdn26 rdn25 rdn26 VSS rppd w=2u l=1.605u b=0
-xrdn27 rdn26 rdn27 VSS rppd w=2u l=1.605u b=0
-xrdn28 rdn27 rdn28 VSS rppd w=2u l=1.605u b=0
-xrdn29 rdn28 rdn29 VSS rppd w=2u l=1.605u b=0
-xrdn30 rdn29 rdn30 VSS rppd w=2u l=1.605u b=0
-xrdn31 rdn30 rdn31 VSS rppd w=2u l=1.605u b=0
-xrdn32 rdn31 rdn32 VSS rppd w=2u l=1.605u b=0
-xrdn33 rdn32 rdn33 VSS rppd w=2u l=1.605u b=0
-xrdn34 rdn33 rdn34 VSS rppd w=2u l=1.605u b=0
-xrdn35 rdn34 VCM VSS rppd w=2u l=1.605u b=0
+* r/n, 10 units of 893.5 ohm
+xrdn1 N1 rdn1 VSS rppd w=2u l=6.645u b=0 ; 8935 ohm
+xrdn2 rdn1 rdn2 VSS rppd w=2u l=6.645u b=0
+xrdn3 rdn2 rdn3 VSS rppd w=2u l=6.645u b=0
+xrdn4 rdn3 rdn4 VSS rppd w=2u l=6.645u b=0
+xrdn5 rdn4 rdn5 VSS rppd w=2u l=6.645u b=0
+xrdn6 rdn5 rdn6 VSS rppd w=2u l=6.645u b=0
+xrdn7 rdn6 rdn7 VSS rppd w=2u l=6.645u b=0
+xrdn8 rdn7 rdn8 VSS rppd w=2u l=6.645u b=0
+xrdn9 rdn8 rdn9 VSS rppd w=2u l=6.645u b=0
+xrdn10 rdn9 VCM VSS rppd w=2u l=6.645u b=0
 
-* r*n, 26 units, so n = 0.8619
-xrmn1 N1 rmn1 VSS rppd w=2u l=1.605u b=0 ; 6302 ohm
-xrmn2 rmn1 rmn2 VSS rppd w=2u l=1.605u b=0
-xrmn3 rmn2 rmn3 VSS rppd w=2u l=1.605u b=0
-xrmn4 rmn3 rmn4 VSS rppd w=2u l=1.605u b=0
-xrmn5 rmn4 rmn5 VSS rppd w=2u l=1.605u b=0
-xrmn6 rmn5 rmn6 VSS rppd w=2u l=1.605u b=0
-xrmn7 rmn6 rmn7 VSS rppd w=2u l=1.605u b=0
-xrmn8 rmn7 rmn8 VSS rppd w=2u l=1.605u b=0
-xrmn9 rmn8 rmn9 VSS rppd w=2u l=1.605u b=0
-xrmn10 rmn9 rmn10 VSS rppd w=2u l=1.605u b=0
-xrmn11 rmn10 rmn11 VSS rppd w=2u l=1.605u b=0
-xrmn12 rmn11 rmn12 VSS rppd w=2u l=1.605u b=0
-xrmn13 rmn12 rmn13 VSS rppd w=2u l=1.605u b=0
-xrmn14 rmn13 rmn14 VSS rppd w=2u l=1.605u b=0
-xrmn15 rmn14 rmn15 VSS rppd w=2u l=1.605u b=0
-xrmn16 rmn15 rmn16 VSS rppd w=2u l=1.605u b=0
-xrmn17 rmn16 rmn17 VSS rppd w=2u l=1.605u b=0
-xrmn18 rmn17 rmn18 VSS rppd w=2u l=1.605u b=0
-xrmn19 rmn18 rmn19 VSS rppd w=2u l=1.605u b=0
-xrmn20 rmn19 rmn20 VSS rppd w=2u l=1.605u b=0
-xrmn21 rmn20 rmn21 VSS rppd w=2u l=1.605u b=0
-xrmn22 rmn21 rmn22 VSS rppd w=2u l=1.605u b=0
-xrmn23 rmn22 rmn23 VSS rppd w=2u l=1.605u b=0
-xrmn24 rmn23 rmn24 VSS rppd w=2u l=1.605u b=0
-xrmn25 rmn24 rmn25 VSS rppd w=2u l=1.605u b=0
-xrmn26 rmn25 Z VSS rppd w=2u l=1.605u b=0
+* r*n, 6 units, so n = 0.7746
+xrmn1 N1 rmn1 VSS rppd w=2u l=6.645u b=0 ; 5361 ohm
+xrmn2 rmn1 rmn2 VSS rppd w=2u l=6.645u b=0
+xrmn3 rmn2 rmn3 VSS rppd w=2u l=6.645u b=0
+xrmn4 rmn3 rmn4 VSS rppd w=2u l=6.645u b=0
+xrmn5 rmn4 rmn5 VSS rppd w=2u l=6.645u b=0
+xrmn6 rmn5 Z VSS rppd w=2u l=6.645u b=0
 
 * c/m, 25 units with the bottom plate on x
 xcdm1 N1 X cap_cmim w=6.615u l=6.615u ; 66.7 fF a unit
@@ -116,14 +71,17 @@ xcmm8 Z VCM cap_cmim w=6.615u l=6.615u
 xcmm9 Z VCM cap_cmim w=6.615u l=6.615u
 
 * dummies, each shorted
-xrdummy1 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy2 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy3 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy4 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy5 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy6 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy7 VSS VSS VSS rppd w=2u l=1.605u b=0
-xrdummy8 VSS VSS VSS rppd w=2u l=1.605u b=0
+xrdummy1 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy2 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy3 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy4 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy5 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy6 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy7 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy8 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy9 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy10 VSS VSS VSS rppd w=2u l=6.645u b=0
+xrdummy11 VSS VSS VSS rppd w=2u l=6.645u b=0
 xcdummy1 VCM VCM cap_cmim w=6.615u l=6.615u
 xcdummy2 VCM VCM cap_cmim w=6.615u l=6.615u
 xcdummy3 VCM VCM cap_cmim w=6.615u l=6.615u

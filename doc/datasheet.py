@@ -333,7 +333,8 @@ def source_resistance(tt):
         r=tt["r_kohm"] * 1e3, c=tt["c_pf"] * 1e-12, m=tt["m"], n=tt["n"], r_i=tt["ri_ohm"], l_i=tt["li_nh"] * 1e-9,
         c_o=tt["co_ff"] * 1e-15, g_o=tt["go_us"] * 1e-6, alpha=tt["alpha_i"], tau=tt["delay_ns"] * 1e-9,
         tau_pole=tt["pole_ns"] * 1e-9, r_load=tt["rin_kohm"] * 1e3, c_x=tt["cx_ff"] * 1e-15,
-        c_n1=tt["cn1_ff"] * 1e-15, g_n1=tt["gn1_us"] * 1e-6)
+        c_n1=tt["cn1_ff"] * 1e-15, g_n1=tt["gn1_us"] * 1e-6,
+        c_nz=tt["cnz_ff"] * 1e-15)
     rows = []
     for r_source in (0.0, 500.0, 2000.0, 5000.0):
         f_p, q_p = network.pole(design.with_values(r_load=design.r_load + r_source))

@@ -47,18 +47,19 @@ box, plate, via, label = canvas.box, canvas.plate, canvas.via, canvas.label
 def resistor_pattern(divided, times, rows):
     """(row, column) -> 'A' (r/n), 'B' (r*n) or 'D', point-symmetric about the grid's centre.
 
-    r/n takes the centre, each other unit has its mirror image in the same group, and the
-    filler pair sits in two opposite corners next to the dummy columns.
+    The group with an odd count takes the centre, or a dummy does when both are even. Every other
+    unit has its mirror image in the same group, and the filler pairs sit in opposite corners
+    next to the dummy columns.
     """
-    if divided % 2 != 1 or times % 2 != 0:
-        raise RuntimeError("the point-symmetric grid needs an odd r/n count and an even r*n count")
+    if divided % 2 == 1 and times % 2 == 1:
+        raise RuntimeError("two odd unit counts cannot share the grid's centre")
     columns = -(-(divided + times) // rows)
     columns += 1 - columns % 2
     fillers = rows * columns - divided - times
     cells = [(row, column) for row in range(rows) for column in range(columns)]
     centre = (rows // 2, columns // 2)
     half = cells[:cells.index(centre)]
-    pattern = {centre: "A"}
+    pattern = {centre: "A" if divided % 2 else "B" if times % 2 else "D"}
     corners = [cell for cell in half if cell[1] in (0, columns - 1)][:fillers // 2]
     for cell in corners:
         pattern[cell] = "D"
@@ -163,6 +164,16 @@ for column in (-1, columns):
             low = min(x, grid_x + neighbour * COLUMN)
             box("m1", low, row * row_pitch + UNIT_L / 2 - 0.2, low + 2 * COLUMN, row * row_pitch + UNIT_L / 2 + 0.2, "VSS")
 substrate = canvas.tap("ptap1", "VSS", grid_x - COLUMN, right_edge, vss_y - 1.0)
+
+# a dummy in the centre drops to the substrate tie on Metal3, over the rows below it
+centre = (RESISTOR_ROWS // 2, columns // 2)
+if pattern[centre] == "D":
+    bottom, top = terminals[centre]
+    short("VSS", (bottom, top))
+    x = bottom.left + 0.2
+    via("VSS", x, bottom.center().y, "m1", "m3")
+    box("m3", x - 0.19, substrate, x + 0.19, bottom.center().y, "VSS")
+    via("VSS", x, substrate, "m1", "m3")
 label("VSS", grid_x + columns * COLUMN / 2, substrate, "m1")
 
 # each group's chain runs row by row, left to right on even rows and back on odd rows.

@@ -302,6 +302,7 @@ def measure(environment):
         "cx_ff": design.c_x * 1e15,
         "cn1_ff": design.c_n1 * 1e15,
         "gn1_us": design.g_n1 * 1e6,
+        "cnz_ff": design.c_nz * 1e15,
         "servo_gz_us": servo_load.real * 1e6,
         "servo_cz_ff": servo_load.imag / (2.0 * math.pi * f_model) * 1e15,
         "servo_gmout_us": loop["gm_out"] * 1e6,

@@ -21,6 +21,7 @@ NUMBERS = {
     "c_x": (0.0, 1e-11, True, True, "capacitance at X in F"),
     "c_n1": (0.0, 1e-11, True, True, "capacitance at N1 in F"),
     "c_nz": (0.0, 1e-11, True, True, "capacitance from N1 to Z across R*n in F"),
+    "c_z": (0.0, 1e-11, True, True, "the network's own capacitance at Z besides C_o in F"),
     "g_buf": (0.0, 2.0, False, True, "buffer gain"),
     "dc_gain_db": (-20.0, 20.0, True, True, "DC gain from IN to OUT in dB"),
     "stop_db": (0.0, 120.0, False, True, "stopband attenuation below the passband in dB, for (6)"),
@@ -90,7 +91,7 @@ def parse_case(text, path="case"):
     if ("tau" in case) == ("phase_deg" in case):
         raise CaseError(f"{path}: give exactly one of 'tau' and 'phase_deg'")
     if case.get("model", "closed_form") == "closed_form":
-        for name in ("c_x", "c_n1", "c_nz"):
+        for name in ("c_x", "c_n1", "c_nz", "c_z"):
             if case.get(name, 0.0) != 0.0:
                 raise CaseError(f"{path}: {name} needs model = \"network\", the closed forms have no node capacitance")
 

@@ -180,7 +180,7 @@ def correct_rn(design, f_target, q_target, f_simulated, q_simulated, model="clos
 def run(case):
     design = equations.Design(
         r=1.0 / (2.0 * math.pi * case["fp_target"] * case["c"]), c=case["c"], m=case["m"], n=1.0,
-        r_i=case["r_i"], c_o=case["c_o"], alpha=case["alpha_i"], tau=case.get("tau", 0.0),
+        r_i=case["r_i"], c_o=case["c_o"] + case.get("c_z", 0.0), alpha=case["alpha_i"], tau=case.get("tau", 0.0),
         phase=math.radians(case["phase_deg"]) if "phase_deg" in case else None,
         c_x=case.get("c_x", 0.0), c_n1=case.get("c_n1", 0.0), c_nz=case.get("c_nz", 0.0))
     model = case.get("model", "closed_form")

@@ -267,6 +267,11 @@ RECORDED_STEPS = {
     "step4.toml": {"r_ohm": 7369.0, "n": 0.8730, "r_in_ohm": 12800.0, "fp_mhz": 16.69, "qp": 4.54},
     "step5.toml": {"r_ohm": 7324.0, "n": 0.8659, "r_in_ohm": 12840.0, "fp_mhz": 16.66, "qp": 4.63},
     "step6.toml": {"r_ohm": 7319.0, "n": 0.8629, "r_in_ohm": 12880.0, "fp_mhz": 16.66, "qp": 4.684},
+    "step7.toml": {"r_ohm": 6666.3, "n": 0.6878, "r_in_ohm": 14479.0, "fp_mhz": 16.532, "qp": 5.379},
+    "step8.toml": {"r_ohm": 6792.7, "n": 0.7289, "r_in_ohm": 13911.0, "fp_mhz": 16.640, "qp": 5.371},
+    "step9.toml": {"r_ohm": 6857.5, "n": 0.7577, "r_in_ohm": 13504.0, "fp_mhz": 16.642, "qp": 4.772},
+    "step10.toml": {"r_ohm": 6906.6, "n": 0.7729, "r_in_ohm": 13329.0, "fp_mhz": 16.650, "qp": 4.672},
+    "step11.toml": {"r_ohm": 6896.8, "n": 0.7739, "r_in_ohm": 13294.0, "fp_mhz": 16.646, "qp": 4.542},
 }
 RECORD = ROOT / "doc" / "predistortion"
 
