@@ -5,14 +5,31 @@ Boxkey output offset with IN at mid-rail, servo on
 vsrc src 0 dc {vdd/2}
 rs src in 500
 
+* the servo's output branches are read across their degeneration resistors, each copied on
+* the voltage of its node, so that no probe names a device inside the drawn servo. the copies
+* carry no mismatch of their own (mm_ok=0), about 0.2 % of a branch under mismatch
+vcopy copy 0 {vdd}
+ep3s copy_p3s 0 xdut.xservo.p3s 0 1
+xrp3sa copy copy_p3s1 0 rppd w=1u l=43.8u b=0 mm_ok=0
+xrp3sb copy_p3s1 copy_p3s 0 rppd w=1u l=43.8u b=0 mm_ok=0
+ep4s copy_p4s 0 xdut.xservo.p4s 0 1
+xrp4sa copy copy_p4s1 0 rppd w=1u l=43.8u b=0 mm_ok=0
+xrp4sb copy_p4s1 copy_p4s 0 rppd w=1u l=43.8u b=0 mm_ok=0
+ep4o copy_p4o 0 xdut.xservo.p4o 0 1
+xrp4oa copy copy_p4o1 0 rppd w=1u l=43.8u b=0 mm_ok=0
+xrp4ob copy_p4o1 copy_p4o 0 rppd w=1u l=43.8u b=0 mm_ok=0
+en3o copy_n3o 0 xdut.xservo.n3o 0 1
+xrn3oa copy_n3o copy_n3o1 0 rppd w=1u l=38u b=0 mm_ok=0
+xrn3ob copy_n3o1 0 0 rppd w=1u l=38u b=0 mm_ok=0
+
 .control
 option numdgt=10
 
 * offset and servo current at the operating point
 op
 let offset_mv = 1000*(v(out)-v(vcm1))
-let iz_ua = 1e6*(@n.xdut.xservo.xpc.nsg13_hv_pmos[ids]-@n.xdut.xservo.xnc.nsg13_hv_nmos[ids])
-let iz_range_ua = 1e6*(@n.xdut.xservo.xt3.nsg13_hv_nmos[ids]+@n.xdut.xservo.xt4.nsg13_hv_nmos[ids])
+let iz_ua = 1e6*(ep4o#branch+en3o#branch)
+let iz_range_ua = 1e6*(ep3s#branch+ep4s#branch)
 let use_pct = 100*abs(iz_ua)/iz_range_ua
 let vout_op = v(out)
 print iz_ua iz_range_ua

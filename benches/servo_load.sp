@@ -21,9 +21,26 @@ rloop loop slow 1
 cloop slow vcm1 1k
 vsense sense slow dc 0 ac 1
 
-* replica of the integrating capacitor, for its value at this corner
+* replica of the integrating capacitor's two units, for its value at this corner
 vcint cint 0 dc 0 ac 1
-xcreplica cint 0 cap_cmim w=81.6u l=81.6u
+xcreplica cint 0 cap_cmim w=40.8u l=81.6u
+xcreplica2 cint 0 cap_cmim w=40.8u l=81.6u
+
+* the output branches, each read across a copy of its degeneration on the voltage of its node,
+* so that the tails follow from the supply current without a probe inside the drawn servo
+vcopy copy 0 {vdd}
+ep3s copy_p3s 0 xservo.p3s 0 1
+xrp3sa copy copy_p3s1 0 rppd w=1u l=43.8u b=0
+xrp3sb copy_p3s1 copy_p3s 0 rppd w=1u l=43.8u b=0
+ep4s copy_p4s 0 xservo.p4s 0 1
+xrp4sa copy copy_p4s1 0 rppd w=1u l=43.8u b=0
+xrp4sb copy_p4s1 copy_p4s 0 rppd w=1u l=43.8u b=0
+ep3o copy_p3o 0 xservo.p3o 0 1
+xrp3oa copy copy_p3o1 0 rppd w=1u l=43.8u b=0
+xrp3ob copy_p3o1 copy_p3o 0 rppd w=1u l=43.8u b=0
+ep4o copy_p4o 0 xservo.p4o 0 1
+xrp4oa copy copy_p4o1 0 rppd w=1u l=43.8u b=0
+xrp4ob copy_p4o1 copy_p4o 0 rppd w=1u l=43.8u b=0
 
 .control
 set wr_singlescale
@@ -36,7 +53,7 @@ option numdgt=10 rshunt=1e12
 op
 let servo_power_mw = -1e3*v(vservo)*vservo#branch
 let vint_mv = 1e3*(v(xservo.vint)-v(vcm1))
-let tail_ua = 1e6*(@n.xservo.xt1b.nsg13_hv_pmos[ids]+@n.xservo.xt2b.nsg13_hv_pmos[ids])
+let tail_ua = 1e6*(-vservo#branch-ep3s#branch-ep4s#branch-ep3o#branch-ep4o#branch)
 print servo_power_mw vint_mv tail_ua
 
 * from sense to the integrator and to z, per volt at sense
