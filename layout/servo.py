@@ -38,8 +38,8 @@ for unit in "abcd":
 # rows from the bottom; letters mark the matched units
 NMOS_ROW = [("xl1a", "A"), ("xl2a", "B"), ("xl2b", "B"), ("xl1b", "A"), ("xl1c", "A"), ("xl2c", "B"),
             ("xl2d", "B"), ("xl1d", "A"), ("xm3", None), ("xm4", None), ("xt3", None), ("xt4", None),
-            ("xn3o", None), ("xn3d", None), ("xnc", None), ("xinvn", None), ("xpass", None),
-            ("xoff", None), ("xholdn", None)]
+            ("xn3o", None), ("xn3d", None), ("xinvn", None), ("xpass", None), ("xoff", None),
+            ("xholdn", None)]
 PMOS_ROW = [("xt1a", "A"), ("xt2a", "B"), ("xt2b", "B"), ("xt1b", "A"), ("xp3o", None), ("xp3d", None),
             ("xp4d", None), ("xp4o", None), ("xinvp", None), ("xholdp", None)]
 PAIR_ROW = [["xp1a"], ["xp2a", "xp2b"], ["xp1b", "xp1c"], ["xp2c", "xp2d"], ["xp1d"]]
@@ -104,7 +104,10 @@ def terminals(device, name, band):
     drain, gate_net, source, _ = CONNECT[name]
     top = device.top - 0.35
     band.pins.append((source, device.strips[0], top))
-    band.pins.append((drain, device.strips[1], top))
+    if drain == "Z":
+        z_pins.append((device.strips[1], top))
+    else:
+        band.pins.append((drain, device.strips[1], top))
     bar = canvas.gate(gate_net, [device])
     finger = device.fingers[0]
     middle = (finger[0] + finger[1]) / 2
@@ -140,6 +143,7 @@ def nets_of(band):
 
 
 bands = []
+z_pins = []
 
 # nmos row on its substrate tie
 band = Band()
@@ -191,6 +195,20 @@ tie = canvas.tap("ntap1", "P4C", device.x, device.right + 2.0, tie_y)
 band.pins.append(("P4C", device.right + 1.5, tie))
 canvas.box("nwell", device.x - draw.WELL, well_bottom, device.right + 2.0 + draw.WELL,
            device.top + draw.WELL)
+
+# z sink beside its cascode on a substrate tie of its own, so that z stays a few microns long
+x = device.right + 2.0 + draw.WELL + draw.WELL_GAP
+device = mos("xnc", x, row_y)
+terminals(device, "xnc", band)
+tie = canvas.tap("ptap1", "VSS", device.x, device.right + 2.0, tie_y)
+band.pins.append(("VSS", device.right + 1.5, tie))
+
+# z joined on Metal3 inside the row, clear of every track
+for x, y in z_pins:
+    canvas.via("Z", x, y, "m1", "m3")
+canvas.box("m3", z_pins[0][0] - 0.2, z_pins[0][1] - 0.2, z_pins[-1][0] + 0.2, z_pins[-1][1] + 0.2, "Z")
+canvas.label("Z", z_pins[-1][0], z_pins[-1][1], "m3")
+rows_right = canvas.top.dbbox().right
 y = band.place(top + 0.5, nets_of(band))
 bands.append(band)
 
@@ -200,7 +218,21 @@ nets = {net for _, first, last in CHAINS for net in (first, last)}
 nets |= {net for _, top_plate, bottom_plate in CAPACITORS for net in (top_plate, bottom_plate)}
 y = band.place(y + 0.5, nets)
 bank_y = y + 1.0
+mim_y = y + 3.6
 x = 0.0
+for name, top_plate, bottom_plate in CAPACITORS:
+    side = canvas.mim(SIZE[name]["w"], SIZE[name]["l"], x, mim_y).bbox("mim").width()
+    plate_bottom = mim_y - 0.6
+
+    # top plate through a TopMetal1 strap onto a Metal5 island below the bottom plate
+    island = (x + 2.0, plate_bottom - 2.6, x + 4.0, plate_bottom - 0.6)
+    canvas.box("tm1", island[0], island[1], island[2], mim_y + 4.0, top_plate)
+    canvas.square("topvia1", x + 3.0, plate_bottom - 1.6, 0.42)
+    canvas.box("m5", *island, top_plate)
+    band.drops.append((top_plate, x + 3.0, island[1]))
+    band.drops.append((bottom_plate, x + side - 3.0, plate_bottom))
+    x += side + 3.0
+x += 2.0
 for chain, first, last in CHAINS:
     names = segments(chain)
     if len(names) % 2:
@@ -216,29 +248,15 @@ for chain, first, last in CHAINS:
         low, high = ends[k][end], ends[k + 1][end]
         canvas.box("m1", low.left, low.bottom, high.right, high.top, f"{chain}_{k}")
 
-x += 2.0
-mim_y = y + 3.6
-for name, top_plate, bottom_plate in CAPACITORS:
-    side = canvas.mim(SIZE[name]["w"], SIZE[name]["l"], x, mim_y).bbox("mim").width()
-    plate_bottom = mim_y - 0.6
-
-    # top plate through a TopMetal1 strap onto a Metal5 island below the bottom plate
-    island = (x + 2.0, plate_bottom - 2.6, x + 4.0, plate_bottom - 0.6)
-    canvas.box("tm1", island[0], island[1], island[2], mim_y + 4.0, top_plate)
-    canvas.square("topvia1", x + 3.0, plate_bottom - 1.6, 0.42)
-    canvas.box("m5", *island, top_plate)
-    band.drops.append((top_plate, x + 3.0, island[1]))
-    band.drops.append((bottom_plate, x + side - 3.0, plate_bottom))
-    x += side + 3.0
 bands.append(band)
 
-# trunks to the right of everything, one for each net that leaves its band or is a port
+# trunks beside the rows, one for each net that leaves its band
 count = {}
 for band in bands:
     for net in band.level:
         count[net] = count.get(net, 0) + 1
-trunk_nets = sorted(net for net in count if count[net] > 1 or net in PORTS)
-trunk_x = canvas.top.dbbox().right + 2.0
+trunk_nets = sorted(net for net in count if count[net] > 1)
+trunk_x = max([rows_right] + [x + 1.0 for _, x, _ in bands[-1].drops]) + 2.0
 trunks = {net: trunk_x + TRUNK_PITCH * k for k, net in enumerate(trunk_nets)}
 
 reached = {}
@@ -249,6 +267,9 @@ for net, x in trunks.items():
     canvas.box("m4", x - 0.3, min(levels) - 0.3, x + 0.3, max(levels) + 0.3, net)
     if net in PORTS:
         canvas.label(net, x, max(levels), "m4")
+for net in set(PORTS) - set(trunks) - {"Z"}:
+    band = next(band for band in bands if net in band.level)
+    canvas.label(net, min(x for name, x, _ in band.pins + band.drops if name == net), band.level[net], "m3")
 
 canvas.finish(globals().get("gds", "build/layout/servo.gds"))
 if globals().get("png"):
