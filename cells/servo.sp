@@ -15,7 +15,7 @@ xrfilt7 RFILT6 RFILT7 VSS rppd w=0.5u l=77u b=0
 xrfilt8 RFILT7 RFILT8 VSS rppd w=0.5u l=77u b=0
 xrfilt9 RFILT8 RFILT9 VSS rppd w=0.5u l=77u b=0
 xrfilt10 RFILT9 OUTF VSS rppd w=0.5u l=77u b=0
-xcfilt OUTF VCM cap_cmim w=40u l=40u ; 2.4 pF, plus about 0.7 pF of the pair's gates
+xcfilt OUTF VCM cap_cmim w=20u l=80u ; 2.4 pF, plus about 0.7 pF of the pair's gates
 
 * integrator pair
 * weak inversion with split tails and rppd between the sources, about 2.2 uS

@@ -99,15 +99,16 @@ class Band:
             canvas.box("m3", min(xs) - 0.2, level - 0.2, max(xs) + 0.2, level + 0.2, net)
 
 
-def terminals(device, name, band):
+def terminals(device, name, band, drain_left=False):
     """Source, drain and gate pins of a device; returns the right edge of what it drew."""
     drain, gate_net, source, _ = CONNECT[name]
     top = device.top - 0.35
-    band.pins.append((source, device.strips[0], top))
+    source_x, drain_x = device.strips[::-1] if drain_left else device.strips
+    band.pins.append((source, source_x, top))
     if drain == "Z":
-        z_pins.append((device.strips[1], top))
+        z_pins.append((drain_x, top))
     else:
-        band.pins.append((drain, device.strips[1], top))
+        band.pins.append((drain, drain_x, top))
     bar = canvas.gate(gate_net, [device])
     finger = device.fingers[0]
     middle = (finger[0] + finger[1]) / 2
@@ -188,18 +189,19 @@ for group in PAIR_ROW:
                placed[0].top + draw.WELL)
     x = placed[-1].right + 2 * draw.WELL + draw.WELL_GAP
 
-# z cascode in a well on its source
-device = mos("xpc", x, row_y)
+# z cascode in a well on its source, its tie reached from the left
+device = mos("xpc", x + 2.0, row_y)
 terminals(device, "xpc", band)
-tie = canvas.tap("ntap1", "P4C", device.x, device.right + 2.0, tie_y)
-band.pins.append(("P4C", device.right + 1.5, tie))
-canvas.box("nwell", device.x - draw.WELL, well_bottom, device.right + 2.0 + draw.WELL,
-           device.top + draw.WELL)
+tie = canvas.tap("ntap1", "P4C", x, device.right, tie_y)
+band.pins.append(("P4C", x + 0.5, tie))
+canvas.box("nwell", x - draw.WELL, well_bottom, device.right + draw.WELL, device.top + draw.WELL)
 
-# z sink beside its cascode on a substrate tie of its own, so that z stays a few microns long
-x = device.right + 2.0 + draw.WELL + draw.WELL_GAP
+# z sink beside its cascode, drains facing, on a substrate tie of its own. z then joins the
+# two drains over a few microns and crosses no other net, because its coupling to the cascode
+# sources is bootstrapped while the servo runs and becomes load at Z once EN is low
+x = device.right + draw.WELL + draw.WELL_GAP + 0.6
 device = mos("xnc", x, row_y)
-terminals(device, "xnc", band)
+terminals(device, "xnc", band, drain_left=True)
 tie = canvas.tap("ptap1", "VSS", device.x, device.right + 2.0, tie_y)
 band.pins.append(("VSS", device.right + 1.5, tie))
 
