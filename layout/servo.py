@@ -49,7 +49,8 @@ CHAINS = [("xrfilt", "OUT", "OUTF"), ("xrdeg1", "S1", "S2"), ("xrzero", "VINT", 
           ("xrdeg2", "S3", "S4"), ("xrp4d", "VDD", "P4S"), ("xrp4o", "VDD", "P4O"),
           ("xrp3d", "VDD", "P3S"), ("xrp3o", "VDD", "P3O"), ("xrn3d", "N3S", "VSS"),
           ("xrn3o", "N3O", "VSS")]
-CAPACITORS = [("xcint", "VINTC", "VCM"), ("xcint2", "VINTC", "VCM"), ("xcfilt", "OUTF", "VCM")]  # top plate, bottom plate
+# top plate first
+CAPACITORS = [("xcint", "VINTC", "VCM"), ("xcint2", "VINTC", "VCM"), ("xcfilt", "OUTF", "VCM")]
 
 PITCH = 0.8  # track pitch in a band
 RISER_SPACE = 0.62  # riser centres, 0.4 um pads and the Metal2 space
@@ -206,8 +207,8 @@ tie = canvas.tap("ptap1", "VSS", device.x, device.right + 2.0, tie_y)
 band.pins.append(("VSS", device.right + 1.5, tie))
 
 # z joined on Metal3 inside the row, clear of every track
-for x, y in z_pins:
-    canvas.via("Z", x, y, "m1", "m3")
+for spot_x, spot_y in z_pins:
+    canvas.via("Z", spot_x, spot_y, "m1", "m3")
 canvas.box("m3", z_pins[0][0] - 0.2, z_pins[0][1] - 0.2, z_pins[-1][0] + 0.2, z_pins[-1][1] + 0.2, "Z")
 canvas.label("Z", z_pins[-1][0], z_pins[-1][1], "m3")
 rows_right = canvas.top.dbbox().right
@@ -249,7 +250,6 @@ for chain, first, last in CHAINS:
         end = 1 if k % 2 == 0 else 0
         low, high = ends[k][end], ends[k + 1][end]
         canvas.box("m1", low.left, low.bottom, high.right, high.top, f"{chain}_{k}")
-
 bands.append(band)
 
 # trunks beside the rows, one for each net that leaves its band
