@@ -7,7 +7,8 @@ rs src in 500
 
 * the servo's output branches are read across their degeneration resistors, each copied on
 * the voltage of its node, so that no probe names a device inside the drawn servo. the copies
-* carry no mismatch of their own (mm_ok=0), about 0.2 % of a branch under mismatch
+* carry no mismatch of their own (mm_ok=0), so in a mismatch sample each branch reads high or
+* low by the mismatch of its own degeneration resistor
 vcopy copy 0 {vdd}
 ep3s copy_p3s 0 xdut.xservo.p3s 0 1
 xrp3sa copy copy_p3s1 0 rppd w=1u l=43.8u b=0 mm_ok=0
