@@ -1,5 +1,7 @@
 import argparse
+import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -7,7 +9,8 @@ import numpy as np
 
 from runs import ROOT, RecordError, commit, read_runs, simulate
 
-SOURCES = {"boxkey": "signoff/boxkey.toml", "core": "signoff/core.toml"}
+BOXKEY = "signoff/boxkey.toml"
+CORE = "signoff/core.toml"
 CORNERS = ["tt", "slow_hot_low_r"]
 CORE_CORNERS = ["tt"]
 FILTER = [("fp_mhz", "f_p (MHz)", "{:.3f}"), ("qp", "q_p", "{:.4f}")]
@@ -18,21 +21,86 @@ COPY_SOURCES = {"xccii_dns": ("xndiode", "VSS"), "xccii_zps": ("xncopy", "VSS"),
                 "xccii_dps": ("xpdiode", "VDD"), "xccii_zns": ("xpcopy", "VDD")}
 MIRROR_DRAINS = {"xmirror_nic": "nmos input", "xmirror_noc": "nmos output",
                  "xmirror_pic": "pmos input", "xmirror_poc": "pmos output"}
+HEADER = re.compile(r"^\s*(\[\[?)\s*([A-Za-z_][\w.-]*)\s*\]\]?\s*(#.*)?$")
+PARASITICS = re.compile(r'^(\s*parasitics\s*=\s*)"(\w*)"(.*)$')
+C_ONLY = 'parasitics = "c"\n'
 
 
-def scratch_configs(folder):
-    """Copies of the sign-off configurations with Magic's wire resistance switched on."""
-    written = {}
-    for name, source in SOURCES.items():
-        text = (ROOT / source).read_text()
-        if text.count('parasitics = "c"\n') != 1:
-            raise RecordError(f"{source}: expected exactly one line parasitics = \"c\"")
-        path = Path(folder) / f"{name}.toml"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text.replace('parasitics = "c"\n', 'parasitics = "rc"\n'))
-        written[name] = str(path)
-    return written
+# scratch configurations
 
+def load(text, source):
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{source}: {error}") from None
+
+
+def drawn_blocks(text, source):
+    """{block: line number of its parasitics = "c"} for every [[cell]] entry with a layout."""
+    parsed = load(text, source)
+    library = parsed.get("library", {})
+    if "layout" in library or "parasitics" in library:
+        raise RecordError(f"{source}: layout or parasitics under [library], where no block can be switched alone")
+    entries = parsed.get("cell", [])
+
+    sections, current = [], None
+    for number, line in enumerate(text.splitlines()):
+        header = HEADER.match(line)
+        if header:
+            current = [] if (header.group(1), header.group(2)) == ("[[", "cell") else None
+            if current is not None:
+                sections.append(current)
+        elif current is not None and PARASITICS.match(line):
+            current.append(number)
+    if len(sections) != len(entries):
+        raise RecordError(f"{source}: {len(sections)} [[cell]] headers for {len(entries)} entries")
+
+    blocks = {}
+    for entry, lines in zip(entries, sections):
+        name = entry.get("name")
+        if not entry.get("layout"):
+            continue
+        if not name or name in blocks:
+            raise RecordError(f"{source}: a drawn [[cell]] entry without a name of its own")
+        if entry.get("parasitics") != "c" or len(lines) != 1:
+            raise RecordError(f'{source}: the drawn block {name} needs exactly one line parasitics = "c"')
+        blocks[name] = lines[0]
+    if not blocks:
+        raise RecordError(f"{source}: no [[cell]] entry has a layout")
+    return blocks
+
+
+def switched(text, source, names):
+    """The configuration with Magic's wire resistance for the blocks in names, checked by reading it back."""
+    blocks = drawn_blocks(text, source)
+    unknown = set(names) - set(blocks)
+    if unknown:
+        raise RecordError(f"{source}: {', '.join(sorted(unknown))} not drawn")
+    lines = text.splitlines(keepends=True)
+    for name in names:
+        number = blocks[name]
+        lines[number] = PARASITICS.sub(r'\1"rc"\3', lines[number])
+    result = "".join(lines)
+
+    for entry in load(result, source).get("cell", []):
+        if entry.get("layout") and entry["parasitics"] != ("rc" if entry["name"] in names else "c"):
+            raise RecordError(f"{source}: {entry['name']} not switched as meant")
+    return result
+
+
+def core_config(text, source):
+    if text.count(C_ONLY) != 1:
+        raise RecordError(f'{source}: expected exactly one line parasitics = "c"')
+    return text.replace(C_ONLY, 'parasitics = "rc"\n')
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return str(path)
+
+
+# figures of a run folder
 
 def figures(out, bench, corners, names):
     found = {}
@@ -43,6 +111,32 @@ def figures(out, bench, corners, names):
     if set(found) != set(corners):
         raise RecordError(f"{out}: runs missing at {sorted(set(corners) - set(found))}")
     return found
+
+
+def wire_count(path):
+    """Wire resistors in an extracted netlist, leaving out the 1e15 ohm ties of floating resistor bodies."""
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    count = 0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Rr" and len(words) >= 4:
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise RecordError(f"{path}: resistor {words[0]} has no plain value") from None
+            count += value <= 1e9
+    return count
+
+
+def check_wiring(out, blocks, names):
+    """Every drawn block's netlist carries wire resistors if and only if it was switched."""
+    for block in blocks:
+        count = wire_count(Path(out) / "netlists" / f"{block}.spice")
+        if block in names and not count:
+            raise RecordError(f"{out}: {block} was switched to rc, yet its netlist has no wire resistors")
+        if block not in names and count:
+            raise RecordError(f"{out}: {block} was left C-only, yet its netlist has {count} wire resistors")
 
 
 def change(c_only, with_r):
@@ -56,6 +150,26 @@ def table(rows, corners, c_only, with_r):
             a, b = c_only[corner][name], with_r[corner][name]
             lines.append(f"| {label} | {corner} | {style.format(a)} | {style.format(b)} | {change(a, b):+.2f} |")
     return lines
+
+
+def alone_table(corners, c_only, alone):
+    """A row per block and corner, with the change of f_p and q_p when that block alone has wire resistance."""
+    lines = ["| Block | Corner | f_p change (%) | q_p change (%) |", "|---|---|---|---|"]
+    for block, with_r in alone.items():
+        for corner in corners:
+            moves = [change(c_only[corner][name], with_r[corner][name]) for name in ("fp_mhz", "qp")]
+            lines.append(f"| {block} | {corner} | {moves[0]:+.2f} | {moves[1]:+.2f} |")
+    return lines
+
+
+def largest(corners, c_only, with_r):
+    return max(abs(change(c_only[corner][name], with_r[corner][name]))
+               for corner in corners for name in ("fp_mhz", "qp"))
+
+
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 # series wire read from the extracted netlist
@@ -181,6 +295,12 @@ def series_wire(path):
     return rows
 
 
+def run(config, bench, folder, corners, names, jobs, commands):
+    simulate(config, [bench], folder, corners, jobs)
+    commands.append(f"signoff sim {config} {bench} --corner {','.join(corners)} --samples 0 -j {jobs} --out {folder}")
+    return figures(folder, bench, corners, names)
+
+
 def main(arguments=None):
     options = argparse.ArgumentParser(description="f_p, q_p and R_i with and without Magic's wire resistance")
     options.add_argument("--out", required=True, help="run folder, outside the repository")
@@ -193,64 +313,92 @@ def main(arguments=None):
         print(f"wire_resistance: {out} lies inside the repository; give a run folder outside it", file=sys.stderr)
         return 1
 
+    filter_names = [name for name, _, _ in FILTER]
+    conveyor_names = [name for name, _, _ in CONVEYOR]
     commands = []
     try:
         source = commit()
-        configs = scratch_configs(out / "config")
-        runs = {}
-        for label, boxkey, core in (("c", SOURCES["boxkey"], SOURCES["core"]),
-                                    ("rc", configs["boxkey"], configs["core"])):
-            folder = out / label
-            simulate(boxkey, ["ac"], folder / "filter", CORNERS, options.jobs)
-            simulate(core, ["core"], folder / "core", CORE_CORNERS, options.jobs)
-            commands += [f"signoff sim {boxkey} ac --corner {','.join(CORNERS)} --samples 0 -j {options.jobs} "
-                         f"--out {folder}/filter",
-                         f"signoff sim {core} core --corner {','.join(CORE_CORNERS)} --samples 0 -j {options.jobs} "
-                         f"--out {folder}/core"]
-            runs[label] = (figures(folder / "filter", "ac", CORNERS, [name for name, _, _ in FILTER]),
-                           figures(folder / "core", "core", CORE_CORNERS, [name for name, _, _ in CONVEYOR]))
+        text = (ROOT / BOXKEY).read_text()
+        blocks = list(drawn_blocks(text, BOXKEY))
+        schematics = [name for name in load(text, BOXKEY).get("library", {}).get("cells", []) if name not in blocks]
+        boxkey_rc = write(out / "config" / "boxkey.toml", switched(text, BOXKEY, blocks))
+        core_rc = write(out / "config" / "core.toml", core_config((ROOT / CORE).read_text(), CORE))
+
+        # every drawn block at once, and the core testbench
+        filter_c = run(BOXKEY, "ac", out / "c" / "filter", CORNERS, filter_names, options.jobs, commands)
+        check_wiring(out / "c" / "filter", blocks, [])
+        conveyor_c = run(CORE, "core", out / "c" / "core", CORE_CORNERS, conveyor_names, options.jobs, commands)
+        check_wiring(out / "c" / "core", ["core"], [])
+        filter_rc = run(boxkey_rc, "ac", out / "rc" / "filter", CORNERS, filter_names, options.jobs, commands)
+        check_wiring(out / "rc" / "filter", blocks, blocks)
+        conveyor_rc = run(core_rc, "core", out / "rc" / "core", CORE_CORNERS, conveyor_names, options.jobs, commands)
+        check_wiring(out / "rc" / "core", ["core"], ["core"])
+
+        # each block alone, which a lone drawn block has already had
+        alone = {}
+        for block in blocks:
+            if len(blocks) == 1:
+                alone[block] = filter_rc
+                continue
+            config = write(out / "config" / f"boxkey_{block}.toml", switched(text, BOXKEY, [block]))
+            folder = out / "alone" / block
+            alone[block] = run(config, "ac", folder, CORNERS, filter_names, options.jobs, commands)
+            check_wiring(folder, blocks, [block])
+
         wire = series_wire(out / "rc" / "core" / "netlists" / "core.spice")
     except RecordError as error:
         print(f"wire_resistance: {error}", file=sys.stderr)
         return 1
 
-    (filter_c, core_c), (filter_rc, core_rc) = runs["c"], runs["rc"]
-    worst = max(abs(change(filter_c[corner][name], filter_rc[corner][name]))
-                for corner in CORNERS for name in ("fp_mhz", "qp"))
+    worst = largest(CORNERS, filter_c, filter_rc)
     verdict = "within" if worst <= LIMIT_PCT else "outside"
+    others = (f" {listed(schematics)} {'is' if len(schematics) == 1 else 'are'} simulated from "
+              f"{'its schematic' if len(schematics) == 1 else 'their schematics'} in every run." if schematics else "")
     text = [
-        "Wire resistance of the drawn core",
-        "=================================",
+        "Wire resistance of the drawn blocks",
+        "===================================",
         "",
-        "The sign-off extraction of the core is C-only. This record simulates the same layout once more with "
-        "Magic's wire resistance, so that the wiring left out of the sign-off is shown to be negligible. "
-        f"Generated by doc/results/wire_resistance.py (make wire-resistance) at commit {source}, "
+        f"The sign-off extraction of every drawn block ({listed(blocks)}) is C-only. This record simulates the same "
+        "layouts once more with Magic's wire resistance, so that the wiring left out of the sign-off is shown to be "
+        f"negligible.{others} Generated by doc/results/wire_resistance.py (make wire-resistance) at commit {source}, "
         f"in the run folder {out}, with these commands:",
         "",
         *[f"    {command}" for command in commands],
         "",
-        f"The configurations under {out}/config are scratch copies of {SOURCES['boxkey']} and {SOURCES['core']} "
-        'with parasitics = "rc" for the core. Both halves of the record come from the same run folder and the '
-        "same drawn core. Every other block is simulated from its schematic in both, and neither has mismatch.",
+        f"The configurations under {out}/config are scratch copies of {BOXKEY} and {CORE} in which "
+        'parasitics = "c" is changed to "rc" for the blocks switched. The drawn blocks are those of the [[cell]] '
+        f"entries of {BOXKEY} with a layout. Every run's netlists were read back, and the blocks switched, and no "
+        "others, carry wire resistors. All runs come from the same run folder and the same layouts, and none has "
+        "mismatch.",
         "",
         "Filter",
         "------",
+        "",
+        "Every drawn block with wire resistance, against every drawn block C-only.",
         "",
         *table(FILTER, CORNERS, filter_c, filter_rc),
         "",
         f"The largest change in f_p or q_p is {worst:.2f} %, {verdict} the {LIMIT_PCT:g} % that the layout is held to.",
         "",
+        "Each block alone",
+        "----------------",
+        "",
+        "One block with wire resistance and the others C-only, against the same C-only run. The changes of the "
+        "blocks alone need not add up to the change of all of them together.",
+        "",
+        *alone_table(CORNERS, filter_c, alone),
+        "",
         "Conveyor",
         "--------",
         "",
-        "From the core testbench on signoff/core.toml and its copy.",
+        f"From the core testbench on {CORE} and its copy, with wire resistance in the core.",
         "",
-        *table(CONVEYOR, CORE_CORNERS, core_c, core_rc),
+        *table(CONVEYOR, CORE_CORNERS, conveyor_c, conveyor_rc),
         "",
         "Series wire",
         "-----------",
         "",
-        "Read from the extracted netlist with wire resistance. Each figure is the mean drop at the device pins "
+        "Read from the core's extracted netlist with wire resistance. Each figure is the mean drop at the device pins "
         "on a net, per ampere shared equally by those pins, against the resistor or port at the other end. "
         "A degeneration path counts both legs, source to resistor and resistor to the supply port. A mean "
         "difference of 1 ohm between a mirror's input and output units moves its ratio by about 0.013 %.",
