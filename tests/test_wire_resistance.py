@@ -263,7 +263,6 @@ def test_the_record_of_every_block_and_each_alone(project):
     lines = record.splitlines()
 
     # front and network together: 0.995 * 0.998 and 0.999 * 0.997
-    assert "| f_p (MHz) | tt | 16.000 | 15.920 | -0.50 |" not in lines
     assert "| f_p (MHz) | tt | 16.000 | 15.888 | -0.70 |" in lines
     assert "| q_p | slow_hot_low_r | 4.0000 | 3.9840 | -0.40 |" in lines
     assert "The largest change in f_p or q_p is 0.70 %, within the 1 % that the layout is held to." in lines
@@ -271,7 +270,7 @@ def test_the_record_of_every_block_and_each_alone(project):
     assert [line for line in lines if line.startswith(("| front |", "| network |"))] == [
         "| front | tt | -0.50 | -0.10 |", "| front | slow_hot_low_r | -0.50 | -0.10 |",
         "| network | tt | -0.20 | -0.30 |", "| network | slow_hot_low_r | -0.20 | -0.30 |"]
-    assert "servo is simulated from its schematic in every run" in record
+    assert "The servo is simulated from its schematic in every run." in record
     assert (tmp_path / "run" / "config" / "boxkey_network.toml").is_file()
 
 

@@ -352,7 +352,7 @@ def main(arguments=None):
 
     worst = largest(CORNERS, filter_c, filter_rc)
     verdict = "within" if worst <= LIMIT_PCT else "outside"
-    others = (f" {listed(schematics)} {'is' if len(schematics) == 1 else 'are'} simulated from "
+    others = (f" The {listed(schematics)} {'is' if len(schematics) == 1 else 'are'} simulated from "
               f"{'its schematic' if len(schematics) == 1 else 'their schematics'} in every run." if schematics else "")
     text = [
         "Wire resistance of the drawn blocks",
@@ -367,9 +367,9 @@ def main(arguments=None):
         "",
         f"The configurations under {out}/config are scratch copies of {BOXKEY} and {CORE} in which "
         'parasitics = "c" is changed to "rc" for the blocks switched. The drawn blocks are those of the [[cell]] '
-        f"entries of {BOXKEY} with a layout. Every run's netlists were read back, and the blocks switched, and no "
-        "others, carry wire resistors. All runs come from the same run folder and the same layouts, and none has "
-        "mismatch.",
+        f"entries of {BOXKEY} with a layout. The netlists of every run were read back to confirm that the blocks "
+        "switched carry wire resistors and the others carry none. All runs come from the same run folder and the "
+        "same layouts, and none has mismatch.",
         "",
         "Filter",
         "------",
