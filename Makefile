@@ -1,7 +1,12 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/boxkey.toml
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# every python step, the testbenches' own included, runs from a virtual environment that keeps the
+# system's site packages (the klayout module) and takes pip where the system's python3 refuses it
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all setup filter plot test pytest signoff crossings monte-carlo harmonics temperature transients wire-resistance margin-mismatch datasheet layout layout_plot rules
 
@@ -9,6 +14,7 @@ all: filter
 
 # the python packages, installed only when one is missing, so a fresh clone needs no other step
 setup:
+	@test -x $(PYTHON) || python3 -m venv --system-site-packages $(VENV)
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 

@@ -240,8 +240,8 @@ The plan's sections on the offset servo, the supply and the drawing of the remai
    * - 37
      - The buffer's isolated p-wells on VDD couple VDD into OUT above about 25 MHz on their own (about -28 dB at 40 MHz against the -44 dB that the row needs).
      - High
-     - No isolated well of the buffer sits on VDD. The deep n-wells under copy and OUT are tied to gate_n and the one under shift to copy, so each junction stays reverse biased and is bootstrapped. A buffer without isolated p-wells failed the slow corners (HD3 -34.9 dBc and a margin of -41 mV at slow_hot_low_r, buffer testbench, schematic), so the wells stay, and drawing the buffer must deal with Magic's lack of isolbox extraction (listed with buffer_drawn in signoff/pending).
-     - Row psrr at every corner.
+     - No isolated well of the buffer sits on VDD. The drawn buffer has no isolated p-well at all, because Magic cannot extract isolbox: it is a class-A PMOS follower whose every PMOS sits in an n-well on its own source, and its current sources take their gate line from a mirror held to VDD by two PMOS gate capacitors.
+     - Row psrr at every corner (still missed, listed in signoff/pending), and the buffer's own configuration signoff/buffer.toml, which signs the buffer off from Magic's extraction.
    * - 38
      - An f_hp of 20 kHz loses 0.17 dB at 100 kHz against 0.1 dB, and moves q_p by +0.5 %.
      - Medium
@@ -250,5 +250,5 @@ The plan's sections on the offset servo, the supply and the drawing of the remai
    * - 39
      - The network's resistor ratio was written upside down (R·n with 21 units gives q_p near 2.3), and a layout fault that shortens one unit by up to 16 % passes LVS, because netgen merges series units within 1 %.
      - Medium
-     - R/n : R·n = 21 : 16 from one rppd unit near 402 Ω, with the counts checked against the schematic's values, and a fault that shorts a whole unit. This belongs to the drawing of the network, which is not built yet.
-     - Not yet covered. The network's own configuration, its row and its LVS fault are listed in signoff/pending (rc_net_drawn and rc_net_unit_shorted).
+     - R/n and R·n are drawn from one rppd unit, with R/n always holding the more units. The counts are the pair nearest the predistorted 1/n², 10 units to 6 of 894 Ω (n = 0.775) in the drawn network, because the drawn network's own capacitance took n from 0.86 to 0.77 (Predistortion in the design note). The plan's 21 : 16 gives n = 0.873. The planted fault shorts a whole unit of R·n in the layout script only.
+     - Row rn_ratio of signoff/rc_net.toml (R·n over R/n from a DC testbench on the network alone, within 0.1 % of 6 : 10, where the counts the other way round read 1.67), the fault network_unit_shorted caught by lvs there, the layout test of unit counts in tests/test_layout.py, which also requires more units in R/n, and the check in cells/rc_net.py that refuses the other order.

@@ -156,6 +156,44 @@ Output capacitance of the rewired core
 X-stage current read from a device that the extraction renames
    The core testbench read the X-stage current from a schematic device, which reads zero on the extracted core, so every run was voided. The current is now read across the PMOS copy diode's degeneration resistor, with a replica resistor in the testbench giving the corner's resistance.
 
+Network, bias, buffer and servo drawn
+-------------------------------------
+
+These were met while drawing the other four blocks, each in ``signoff run`` on its own configuration (signoff/rc_net.toml, bias.toml, buffer.toml and servo.toml) unless another testbench is named.
+
+q_p 2.87 with the first drawn network
+   Met in the ac testbench at tt with the network extracted (core extracted, other blocks as schematics). The first network drew R/n and R·n from 35 and 26 units of 242 Ω, and its own capacitance came to about 67 fF at N1, 31 fF at Z and 44 fF across R·n, against the schematic's estimates of 4 fF, 4 fF and none. The model puts -11 %, -13 % and -8 % of q_p on the three. The straps of N1 and Z in the MIM array were reordered from row to row so that only straps inside a row face each other, the units were made longer (10 and 6 units of 894 Ω), and the network was predistorted again in four steps (steps 7 to 10 of Predistortion in the design note). The model now carries the capacitance across R·n.
+
+Off-grid shapes in the network
+   The kit's deck refused shapes placed at the centres of 6.615 µm MIM units, off the 5 nm grid. layout/draw.py now snaps every box to the grid.
+
+TopMetal2 straps 1.985 µm apart
+   The straps on the MIM array were 2.0 µm wide at an 8.2 µm pitch and left 1.985 µm between rows against 2.0 µm (TM2.b). The straps now sit 0.1 µm from each unit's edge.
+
+Bias: LVS open at the short unit
+   xmp2 is 5 % narrower than its neighbours, and its VDD riser started from the row's tallest device, which left a gap. Each riser now starts at its own device.
+
+Bias: NW.e1 and NBL.c at the well ties
+   The ntaps stood 0.2 µm past their devices, which cut the well's enclosure and the space between buried layers. The taps are trimmed to the devices.
+
+Buffer without isolated p-wells
+   With the isolated p-wells taken out (Magic cannot extract isolbox) and the NMOS bodies on VSS, body effect lifted gate_n by about 0.4 V: xmptop fell to -131 mV of margin and HD3 to -33.6 dBc at slow_hot_low_r (buffer testbench, schematic), and NMOS followers three times wider won back only 95 mV. The buffer is now a class-A PMOS follower, every PMOS in an n-well on its own source.
+
+Buffer supply path at 40 MHz
+   Met in the psrr testbench at tt with the buffer extracted: psrr fell from -0.67 dB to -2.03 dB, because the gate line of the PMOS sources that feed OUT did not follow VDD above about 10 MHz and the mirror copied the error into OUT with a gain of nine. Two PMOS gate capacitors hold that line to VDD (+0.49 dB with the buffer extracted).
+
+Buffer that stays off
+   With copy low the reference cascode passes no current and every mirror of the buffer stays off. It showed at slow_cold as a level shift of -689 mV in a scratch run started from copy at 0 V, and the earlier buffer had the same state. xmnstart, with its gate on VBN, now conducts whenever ref_sink falls and starts the buffer.
+
+Servo MIM above the kit's largest unit
+   The 10 pF integrating MIM of 81.6 µm square exceeded the 5,625 µm² that one MIM may have (MIM.g). It is two units of 40.8 µm by 81.6 µm, and the capacitor replica in the servo loading testbench is split the same way.
+
+Servo wiring at Z
+   The servo's first layout put 43 fF and 1.38 µS on Z through long tracks out past the capacitors, and q_p fell to 3.15 at tt (ac testbench). The output cascodes now sit side by side and Z is joined on Metal3 inside their row (about 1.2 fF). A later cut still missed en_low_qp (-0.281 % against 0.2 %) through coupling from Z to the cascode sources, which the drains now face away from.
+
+Device probes on extracted blocks
+   The offset, buffer and servo loading testbenches read currents from devices inside the bias, the buffer and the servo by name, which the extraction renames. They now read each current across a resistor copy on the node's voltage, or from node voltages alone.
+
 Testbenches and measurements
 ----------------------------
 

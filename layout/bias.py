@@ -222,7 +222,7 @@ for name, first_net, last_net in RESISTORS:
         x = band_left + column * RES_PITCH
         lower, upper = canvas.resistor(SIZE[segment]["w"], SIZE[segment]["l"], x, band_bottom)
         terminals.append((lower, upper))
-        canvas.mark(name, "R", x + 0.5, band_bottom + length / 2)
+        canvas.mark(f"{name}_resistor", "R", x + 0.5, band_bottom + length / 2)
         column += 1
     band_top = max(band_top, band_bottom + length + 0.43)
     for k in range(len(segments) - 1):

@@ -232,3 +232,39 @@ def test_a_swap_of_two_capacitor_units_is_caught(tmp_path):
     shutil.copy(NETWORK.parent / "draw.py", tmp_path / "draw.py")
     found = units(draw(script, tmp_path / "rc_net.gds", tmp_path), cell="rc_net")
     assert sorted(off_centre(found, NETWORK_GROUPS)) == ["network_capacitor"]
+
+
+# the other drawn blocks: groups whose sides must share one centroid
+BLOCK_GROUPS = {
+    "servo": {"servo_pair": ("A", "B"), "servo_load": ("A", "B"), "servo_tail": ("A", "B")},
+    "buffer": {"copy": ("A", "B"), "output": ("A", "B"), "sinks": ("R", "S"), "sources": ("S", "T")},
+    "bias": {"loop": ("A", "B")},
+}
+
+
+@pytest.fixture(scope="module")
+def blocks(tmp_path_factory):
+    drawn = {}
+    for cell in BLOCK_GROUPS:
+        tmp = tmp_path_factory.mktemp(cell)
+        drawn[cell] = draw(ROOT / "layout" / f"{cell}.py", tmp / f"{cell}.gds", tmp)
+    return drawn
+
+
+@pytest.mark.parametrize("cell", BLOCK_GROUPS)
+def test_block_labels_sit_on_their_devices(blocks, cell):
+    stray = []
+    units(blocks[cell], stray, cell)
+    assert stray == []
+
+
+@pytest.mark.parametrize("cell", BLOCK_GROUPS)
+def test_block_groups_share_their_centroids(blocks, cell):
+    assert off_centre(units(blocks[cell], cell=cell), BLOCK_GROUPS[cell]) == {}
+
+
+def test_servo_pair_counts_follow_the_schematic(blocks):
+    text = (ROOT / "cells" / "servo.sp").read_text()
+    found = units(blocks["servo"], cell="servo")
+    assert len(found["servo_pair", "A"]) == len(re.findall(r"^xp1\w* ", text, re.M))
+    assert len(found["servo_pair", "B"]) == len(re.findall(r"^xp2\w* ", text, re.M))
