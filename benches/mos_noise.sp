@@ -1,4 +1,6 @@
 Lone sg13_hv devices in saturation: drain current noise against 4kTgm
+* klu gives wrong .noise results, so the sparse solver is asked for
+.option sparse
 * each drain is held at mid-rail by a voltage source whose current a noiseless
 * ccvs turns into a voltage, so v(idn) and v(idp) carry the drain current noise
 

@@ -1,5 +1,7 @@
 Lone rppd resistor: thermal noise against 4kTR
-* one rc_net resistor (r/n), fed by a noiseless current source so that
+* klu gives wrong .noise results, so the sparse solver is asked for
+.option sparse
+* one resistor 2 um wide like the network's, fed by a noiseless current source so that
 * v(r) carries its own noise voltage and the dc drop gives its resistance
 
 ir 0 r dc 1u ac 1

@@ -179,8 +179,9 @@ y = band_track_y[-1] + 1.2
 loop = [(letter, LOOP_DEVICES.get(letter, "xmn1"), 1, None) for letter in LOOP.split()]
 y, loop_row = row(loop, x0, y + 3.0, "VSS", "loop")
 
-cascode = [(letter, CASCODE_DEVICES.get(letter, "xmn1"), 2 if letter in "FG" else 1, None)
-           for letter in CASCODE.split()]
+# xmn3 and xmn4 stay one finger 4 um wide as in the schematic. drawn as two fingers of 2 um, their
+# narrow-width shift took VCN 20 mV lower at fast_cold and moved alpha_I by 0.12 %.
+cascode = [(letter, CASCODE_DEVICES.get(letter, "xmn1"), 1, None) for letter in CASCODE.split()]
 y, cascode_row = row(cascode, x0, y + 4.8, "VSS", "cascode")
 
 # pmos: the two cascode-side units in wells of their own, then the VDD well
