@@ -1,4 +1,6 @@
 Servo loading at Z near the pole frequency, its transconductances and its supply power
+* the operating point of this small testbench does not converge under klu, so the sparse solver is asked for
+.option sparse
 .include cells/bias.sp
 .include cells/servo.sp
 
