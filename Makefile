@@ -52,14 +52,18 @@ layout_plot:
 rules: setup layout
 	@for block in $(BLOCKS); do $(PYTHON) layout/rules.py build/layout/$$block.gds $$block || exit $$?; done
 
+# pytest and the sign-off share no files, so make -j2 test runs them side by side
 test: pytest rules signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # the open list is printed even when sign-off fails
+# every configuration in signoff/, the drawn blocks' own before the filter's
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+
 signoff: setup layout
-	@status=0; for config in signoff/core.toml $(CONFIG); do $(SIGNOFF) run $$config || status=$$?; done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo; echo "signoff/pending, the open items:"; cat signoff/pending; exit $$status
 
 # every bench at every corner and crossing, recorded in doc/results/crossings.md

@@ -24,6 +24,8 @@ from model.equations import Design  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "boxkey"
 CORE_RUN = ROOT / "build" / "signoff" / "core"
+# every drawn block and its own sign-off run
+BLOCKS = ["core", "rc_net", "bias", "buffer", "servo"]
 RESULTS = ROOT / "doc" / "results"
 PLOTS = ROOT / "doc" / "datasheet"
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "slow_hot_low_r"]
@@ -60,7 +62,6 @@ CHARACTERISTICS = [
     ("Conveyor", None),
     ("Current gain alpha_I", "1 MHz", "model", "alpha_i", ""),
 ]
-SCHEMATIC_BLOCKS = "bias, network, follower and servo"
 
 
 class DatasheetError(Exception):
@@ -375,7 +376,6 @@ def transients():
 
 def write():
     report = load_report(RUN)
-    core_report = load_report(CORE_RUN)
     revision = commit()
     core_table = values(CORE_RUN)
     models = model_figures()
@@ -396,8 +396,10 @@ def write():
         "noise_plot": plot_noise(),
     }
 
-    run = (f"signoff run signoff/boxkey.toml and signoff/core.toml on the design of commit {revision}, verdicts "
-           f"{report['verdict']} and {core_report['verdict']}")
+    block_reports = {block: load_report(ROOT / "build" / "signoff" / block) for block in BLOCKS}
+    verdicts = ", ".join(f"{block} {block_reports[block]['verdict']}" for block in BLOCKS)
+    run = (f"signoff run on signoff/boxkey.toml and on each block's configuration, on the design of commit {revision}, "
+           f"verdicts boxkey {report['verdict']}, {verdicts}")
     electrical = characteristics()
     ri = core_table["ri"]
     electrical.append(["Input resistance R_i at X", "1 MHz, tt, slow_cold and fast_cold",
@@ -439,10 +441,12 @@ def write():
                   for corner in CORNERS]
 
     def boxkey_source(about):
-        return "model" if about.lower().startswith("model") else "extracted core"
+        return "model" if about.lower().startswith("model") else "extracted blocks"
 
-    checks = (verification(RUN / "spec" / "table.md", boxkey_source)
-              + verification(CORE_RUN / "spec" / "table.md", lambda about: "extracted core"))
+    checks = verification(RUN / "spec" / "table.md", boxkey_source)
+    for block in BLOCKS:
+        checks += verification(ROOT / "build" / "signoff" / block / "spec" / "table.md",
+                               lambda about, block=block: f"extracted {block}")
 
     amplitude_rows = []
     for row in harmonics:
@@ -475,26 +479,29 @@ def write():
                          model_rows),
         source=list_table("Source resistance at IN (model, from the model bench's figures at tt)",
                           ["Source resistance", "f_p (MHz)", "q_p", "DC gain change (dB)"], source_resistance(tt)),
-        harmonics=list_table("HD3 at OUT against amplitude at IN, 2 MHz (doc/results/harmonics.md, extracted core)",
+        harmonics=list_table("HD3 at OUT against amplitude at IN, 2 MHz (doc/results/harmonics.md, extracted blocks)",
                              ["Amplitude (Vpp)", "HD3 at tt (dBc)", "HD3 at slow_hot_low_r (dBc)"], amplitude_rows),
         samples=len(samples),
         f_inside=f"{int(f_good.sum())} of {len(samples)}", f_failing=seeds(~f_good),
         q_inside=f"{int(q_good.sum())} of {len(samples)}", q_failing=seeds(~q_good),
-        area=table_area(),
+        areas=list_table(f"Drawn area ({run})", ["Block", "Area (µm²)"], table_areas(block_reports)),
         rin=tt["rin_kohm"], ri=tt["ri_ohm"],
-        blocks=SCHEMATIC_BLOCKS,
         **plots)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     readme(electrical, run)
 
 
-def table_area():
-    path = CORE_RUN / "report.json"
-    figures = json.loads(path.read_text())["figures"]
-    for name, value in figures.items():
-        if name.endswith("area_um2"):
-            return f"{value:,.0f}"
-    raise DatasheetError("the core run gives no area")
+def table_areas(reports):
+    """Each drawn block's area from its own sign-off run, and their sum."""
+    rows, total = [], 0.0
+    for block, report in reports.items():
+        value = report["figures"].get(f"{block}.area_um2")
+        if value is None:
+            raise DatasheetError(f"the {block} run gives no area")
+        rows.append([block, f"{value:,.0f}"])
+        total += value
+    rows.append(["the five blocks", f"{total:,.0f}"])
+    return rows
 
 
 def readme(rows, run):
@@ -601,38 +608,55 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The table gives the least, the typical (tt) and the greatest figure over the corners tt, slow_hot (ss, 3.0 V, 125 °C, wcs passives), slow_cold (ss, 3.0 V, -40 °C, wcs), fast_cold (ff, 3.6 V, -40 °C, bcs) and slow_hot_low_r (ss, 3.0 V, 125 °C, bcs), with no mismatch and EN high unless named. The core (conveyor and gain mirror) is its C-only extraction, and the {blocks} are schematics with estimated wire loads. IN is driven from 500 Ω, every gain is V(OUT)/V(IN) at the pins, and OUT is loaded by a second Boxkey on its own supply and VCM. Noise figures are estimates from ngspice .noise and count the 500 Ω source.
+The table gives the least, the typical (tt) and the greatest figure over the corners tt, slow_hot (ss, 3.0 V, 125 °C, wcs passives), slow_cold (ss, 3.0 V, -40 °C, wcs), fast_cold (ff, 3.6 V, -40 °C, bcs) and slow_hot_low_r (ss, 3.0 V, 125 °C, bcs), with no mismatch and EN high unless named. Every block (conveyor and gain mirror, network, bias, buffer and servo) is its C-only extraction. IN is driven from 500 Ω, every gain is V(OUT)/V(IN) at the pins, and OUT is loaded by a second Boxkey on its own supply and VCM. Noise figures are estimates from ngspice .noise and count the 500 Ω source.
 
 {characteristics}
 {records}
-The core covers {area} µm² (signoff/core.toml). The bias, network, follower and servo are not drawn yet, so the block's whole area is not known.
+{areas}
+The five blocks are drawn and signed off one by one. They are not yet assembled into one drawn cell, so the filter's own outline is not known.
 
 Typical curves
 --------------
 
 .. figure:: {response_plot}
 
-   Response from IN to OUT at the five corners (ac testbench, extracted core).
+   Response from IN to OUT at the five corners (ac testbench, extracted blocks).
 
 .. figure:: {temperature_plot}
 
-   f_p and q_p against temperature at 3.0 V, 3.3 V and 3.6 V, tt devices and passives (doc/results/temperature.md, extracted core).
+   f_p and q_p against temperature at 3.0 V, 3.3 V and 3.6 V, tt devices and passives (doc/results/temperature.md, extracted blocks).
 
 .. figure:: {histogram_plot}
 
-   q_p over {samples} mismatch samples at tt, with the limits 3.4 and 4.8 (doc/results/monte_carlo.md, extracted core).
+   q_p over {samples} mismatch samples at tt, with the limits 3.4 and 4.8 (doc/results/monte_carlo.md, extracted blocks).
 
 .. figure:: {harmonics_plot}
 
-   HD3 at OUT against the amplitude at IN at 2 MHz, at tt and at slow_hot_low_r, the corner with the highest HD3 (doc/results/harmonics.md, extracted core).
+   HD3 at OUT against the amplitude at IN at 2 MHz, at tt and at slow_hot_low_r, the corner with the highest HD3 (doc/results/harmonics.md, extracted blocks).
 
 .. figure:: {noise_plot}
 
-   Output noise density at the five corners, estimated with .noise (model bench's noise testbench, extracted core).
+   Output noise density at the five corners, estimated with .noise (model bench's noise testbench, extracted blocks).
 
 .. figure:: layout_core.png
 
    The drawn core, conveyor and gain mirror (layout/core.py).
+
+.. figure:: layout_rc_net.png
+
+   The drawn network, unit resistors below and unit MIMs in their ring of dummies above (layout/rc_net.py).
+
+.. figure:: layout_bias.png
+
+   The drawn bias (layout/bias.py).
+
+.. figure:: layout_buffer.png
+
+   The drawn buffer (layout/buffer.py).
+
+.. figure:: layout_servo.png
+
+   The drawn servo (layout/servo.py).
 
 {harmonics}
 Application notes
@@ -674,7 +698,8 @@ def main(arguments=None):
     try:
         if options.check:
             load_report(RUN)
-            load_report(CORE_RUN)
+            for block in BLOCKS:
+                load_report(ROOT / "build" / "signoff" / block)
             return 0
         write()
     except (DatasheetError, OSError, KeyError, ValueError) as error:

@@ -162,7 +162,7 @@ Network, bias, buffer and servo drawn
 These were met while drawing the other four blocks, each in ``signoff run`` on its own configuration (signoff/rc_net.toml, bias.toml, buffer.toml and servo.toml) unless another testbench is named.
 
 q_p 2.87 with the first drawn network
-   Met in the ac testbench at tt with the network extracted (core extracted, other blocks as schematics). The first network drew R/n and R·n from 35 and 26 units of 242 Ω, and its own capacitance came to about 67 fF at N1, 31 fF at Z and 44 fF across R·n, against the schematic's estimates of 4 fF, 4 fF and none. The model puts -11 %, -13 % and -8 % of q_p on the three. The straps of N1 and Z in the MIM array were reordered from row to row so that only straps inside a row face each other, the units were made longer (10 and 6 units of 894 Ω), and the network was predistorted again in four steps (steps 7 to 10 of Predistortion in the design note). The model now carries the capacitance across R·n.
+   Met in the ac testbench at tt with the network extracted (core extracted, other blocks as schematics). The first network drew R/n and R·n from 35 and 26 units of 242 Ω, and its own capacitance came to about 67 fF at N1, 31 fF at Z and 44 fF across R·n, against the schematic's estimates of 4 fF, 4 fF and none. The model puts -11 %, -13 % and -8 % of q_p on the three. The straps of N1 and Z in the MIM array were reordered from row to row so that only straps inside a row face each other, the units were made longer (12 and 7 units of 749 Ω), and the network was predistorted again in six steps (steps 7 to 12 of Predistortion in the design note). The model now carries the capacitance across R·n.
 
 Off-grid shapes in the network
    The kit's deck refused shapes placed at the centres of 6.615 µm MIM units, off the 5 nm grid. layout/draw.py now snaps every box to the grid.

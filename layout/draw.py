@@ -56,6 +56,7 @@ class Placed:
             raise RuntimeError("SG13_dev PCells not found: KLAYOUT_PATH must name the kit's klayout folder")
         if centre:
             x -= self.cell.dbbox_per_layer(canvas.layer("activ")).width() / 2
+        x, y = snap(x), snap(y)
         self.trans = db.DCplxTrans(1, 90 if rotate else 0, False, x, y)
         canvas.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
 
@@ -154,6 +155,7 @@ class Canvas:
 
     def label(self, net, x, y, layer="m3"):
         """Port pin and text on a metal that the net already has at (x, y)."""
+        x, y = snap(x), snap(y)
         self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, x, y))
 

@@ -271,7 +271,8 @@ RECORDED_STEPS = {
     "step8.toml": {"r_ohm": 6792.7, "n": 0.7289, "r_in_ohm": 13911.0, "fp_mhz": 16.640, "qp": 5.371},
     "step9.toml": {"r_ohm": 6857.5, "n": 0.7577, "r_in_ohm": 13504.0, "fp_mhz": 16.642, "qp": 4.772},
     "step10.toml": {"r_ohm": 6906.6, "n": 0.7729, "r_in_ohm": 13329.0, "fp_mhz": 16.650, "qp": 4.672},
-    "step11.toml": {"r_ohm": 6896.8, "n": 0.7739, "r_in_ohm": 13294.0, "fp_mhz": 16.646, "qp": 4.542},
+    "step11.toml": {"r_ohm": 6879.9, "n": 0.7651, "r_in_ohm": 13415.0, "fp_mhz": 16.645, "qp": 4.707},
+    "step12.toml": {"r_ohm": 6861.9, "n": 0.7605, "r_in_ohm": 13462.0, "fp_mhz": 16.647, "qp": 4.747},
 }
 RECORD = ROOT / "doc" / "predistortion"
 

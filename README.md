@@ -7,28 +7,28 @@ Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz an
  vin --Rs-- IN --R_in--+-- X --C/m--+-- N1 --------------------[SF]--+-- OUT --> next biquad
                        |            |                                |
                    +---X----+      R/n -- VCM                        |
-          VCM -----Y  core  |       |     core: drawn and extracted  |
-                   |   Z    |      R*n    other blocks: schematic    |
+          VCM -----Y  core  |       |     every block drawn and      |
+                   |   Z    |      R*n    signed off extracted       |
                    +---+----+       |                                |
                        +---- Z -----+--------------[servo]-----------+
                              |                        |
                             C*m -- VCM                EN
 ```
 
-The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a class-AB source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors.
+The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a PMOS source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors.
 
 An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM capacitor and returns a small current at Z, which removes the output offset and makes the section a high-pass below f_hp (7.36 kHz at tt in the sign-off run of the results below, extracted core). EN high turns it on. EN low turns it off, for a DC-coupled section and to read the raw offset.
 
-| Block | File | Ports | View |
-|---|---|---|---|
-| bias | cells/bias.sp | VDD VSS VBN VBP VCN VCP | schematic |
-| ccii | cells/ccii.sp | Y X ZN ZP VBN VBP VCN VCP VDD VSS | drawn in core |
-| gain_mirror | cells/gain_mirror.sp | ZN ZP Z VCN VCP VDD VSS | drawn in core |
-| core | cells/core.sp | Y X Z VBN VBP VCN VCP VDD VSS | drawn, layout/core.py |
-| rc_net | cells/rc_net.sp | IN X N1 Z VCM VSS | schematic |
-| buffer | cells/buffer.sp | IN OUT VBN VBP VDD VSS | schematic |
-| servo | cells/servo.sp | OUT VCM Z EN VBN VBP VCN VCP VDD VSS | schematic |
-| boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | schematic |
+| Block | File | Ports | View | Area (µm²) |
+|---|---|---|---|---|
+| bias | cells/bias.sp | VDD VSS VBN VBP VCN VCP | drawn, layout/bias.py | 3,826 |
+| ccii | cells/ccii.sp | Y X ZN ZP VBN VBP VCN VCP VDD VSS | drawn in core | |
+| gain_mirror | cells/gain_mirror.sp | ZN ZP Z VCN VCP VDD VSS | drawn in core | |
+| core | cells/core.sp | Y X Z VBN VBP VCN VCP VDD VSS | drawn, layout/core.py | 20,998 |
+| rc_net | cells/rc_net.sp, typed out by cells/rc_net.py | IN X N1 Z VCM VSS | drawn, layout/rc_net.py | 10,275 |
+| buffer | cells/buffer.sp | IN OUT VBN VBP VDD VSS | drawn, layout/buffer.py | 4,584 |
+| servo | cells/servo.sp | OUT VCM Z EN VBN VBP VCN VCP VDD VSS | drawn, layout/servo.py | 28,948 |
+| boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | the five blocks, not yet drawn as one cell | 68,632 in the blocks |
 
 | Pin | Function |
 |---|---|
@@ -45,21 +45,21 @@ make
 make test
 ```
 
-`make` runs the filter at the typical corner and prints f_p, q_p and the other ac figures. `make test` runs the Python tests, draws the core, measures its layout rules, runs `signoff run` on signoff/core.toml and signoff/boxkey.toml over every corner and planted fault, and prints signoff/pending. Each installs the Python packages of requirements.txt when one is missing and draws the core before it simulates it, so a fresh clone needs nothing else. CI (.ci/run) installs the system packages and runs `make test`.
+`make` runs the filter at the typical corner and prints f_p, q_p and the other ac figures. `make test` runs the Python tests, draws every block, measures their layout rules, runs `signoff run` on every configuration in signoff/ over every corner and planted fault, and prints signoff/pending. Each makes a virtual environment in .venv from the system's python3 with its site packages (which hold the klayout module), installs the Python packages of requirements.txt there when one is missing, and draws every block before it simulates it, so a fresh clone needs nothing else, also where python3 is the operating system's own and refuses pip outside an environment. CI (.ci/run) installs the system packages and runs `make test`.
 
-`make layout` draws the core into build/layout/core.gds with layout/core.py, `make layout_plot` also redraws doc/layout_core.png, and `make rules` measures LU.b and the wide-metal spacings on that GDS.
+`make layout` draws every block with its script in layout/ (core, rc_net, bias, buffer and servo) into build/layout/BLOCK.gds, `make layout_plot` also redraws doc/layout_BLOCK.png, and `make rules` measures LU.b and the wide-metal spacings on each GDS. Each block has a configuration of its own in signoff/ that checks its DRC, LVS and C-only extraction and holds one row on that block alone. The areas above are BLOCK.area_um2 of those sign-off runs.
 
-The records in doc/results/ are run outside CI, and each names the commit it came from. `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml. `make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, `make temperature` runs the ac testbench over temperature at three supplies, `make transients` runs the mode change, a 2 Vpp burst and a supply step, `make margin-mismatch` reads every core device's saturation margin in 12 mismatch samples at slow_hot_low_r, and `make wire-resistance` compares the core's extraction with wire resistance against the C-only sign-off netlist. `make datasheet` regenerates doc/datasheet.rst, its plots and the results table below from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
+The records in doc/results/ are run outside CI, and each names the commit it came from. `make crossings` runs every testbench at the corners and at the crossings of doc/results/crossings.toml. `make monte-carlo` runs 200 mismatch samples of the ac and offset testbenches at tt, `make harmonics` sweeps HD3 and gain over amplitude and frequency, `make temperature` runs the ac testbench over temperature at three supplies, `make transients` runs the mode change, a 2 Vpp burst and a supply step, `make margin-mismatch` reads every core device's saturation margin in 12 mismatch samples at slow_hot_low_r, and `make wire-resistance` compares every block's extraction with wire resistance against the C-only sign-off netlists. `make datasheet` regenerates doc/datasheet.rst, its plots and the results table below from the last sign-off run and those records, and runs `make signoff` first when that run is missing or older than the design.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines. It runs the project's testbenches at every corner and over mismatch, checks the drawn core with the kit's DRC and LVS, simulates its extraction, holds each figure to the specification and to the project's own rows, and plants the project's faults in copies of the design. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a failing item is listed in signoff/pending, which CI prints with every item's reason and best figure.
+The project needs `signoff`, the sign-off tool installed on the design machines. It runs the project's testbenches at every corner and over mismatch, checks each drawn block with the kit's DRC and LVS, simulates its extraction, holds each figure to the specification and to the project's own rows, and plants the project's faults in copies of the design. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that a failing item is listed in signoff/pending, which CI prints with every item's reason and best figure.
 
-The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt.
+The other tools are ngspice 45, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11 or later with the klayout module and the packages in requirements.txt.
 
 ## Results
 
-The table below comes from one `signoff run` of each configuration on the committed design, over the four corners of the specification and the project's fifth corner, slow_hot_low_r (ss devices, bcs passives, 125 °C, 3.0 V). In that run the core is its C-only extraction and the other blocks are schematics. The testbench fixture drives IN from 500 Ω, takes every gain as V(OUT)/V(IN), and loads OUT with a second Boxkey on its own supply and mid-rail.
+The table below comes from one `signoff run` of each configuration on the committed design, over the four corners of the specification and the project's fifth corner, slow_hot_low_r (ss devices, bcs passives, 125 °C, 3.0 V). In that run every block is its C-only extraction. The testbench fixture drives IN from 500 Ω, takes every gain as V(OUT)/V(IN), and loads OUT with a second Boxkey on its own supply and mid-rail.
 
 <!-- results: generated by doc/datasheet.py, make datasheet -->
 From signoff run signoff/boxkey.toml and signoff/core.toml on the design of commit 53b8f33, verdicts OPEN and PASS, as in doc/datasheet.rst.
