@@ -3,6 +3,11 @@
 * servo mode, 1 for EN high and 0 for EN low
 .param en=1
 
+* start points for the cascoded bias lines of both sections, from tt. without them klu finds no
+* operating point in some mismatch samples (seed 44 at tt), where the sparse solver does.
+.nodeset v(xdut.vbn)=0.9 v(xdut.vbp)={vdd-0.97} v(xdut.vcn)=1.37 v(xdut.vcp)={vdd-1.33}
+.nodeset v(xload.vbn)=0.9 v(xload.vbp)={vdd-0.97} v(xload.vcn)=1.37 v(xload.vcp)={vdd-1.33}
+
 * measured biquad, on its own supply
 vdd1 vdd1 0 {vdd}
 vcm1 vcms1 0 {vdd/2}
