@@ -50,6 +50,8 @@ def simulate(config, benches, out, corners, jobs, samples=0, at=(), schematic=Fa
 
 def netlist_words(said):
     """A sentence on the netlist, from signoff's closing line."""
+    if said == "Configured netlists":
+        return "every drawn block's C-only extraction, as signoff/boxkey.toml configures it"
     if not said.startswith("Schematic of "):
         raise RecordError(f"unexpected netlist line: {said}")
     plain = [name.strip() for name in said[len("Schematic of "):].replace(" and ", ", ").split(",")]
