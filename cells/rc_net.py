@@ -9,10 +9,10 @@ SHEET, HEADS = 129.2, 35.0
 # cap_cmim is 1.5 fF/um2 plus 0.04 fF/um of edge
 AREA_CAP, EDGE_CAP = 1.5e-15, 0.04e-15
 
-# predistorted values, from the last step in doc/predistortion/
-R_OVER_N = 8992.02
-R_TIMES_N = 5263.88
-R_IN = 13415.4
+# predistorted values of step 10 in doc/predistortion/, the step whose network is drawn
+R_OVER_N = 8935.41
+R_TIMES_N = 5338.37
+R_IN = 13329.4
 C, M = 1e-12, 0.6
 
 # r/n and r*n share one unit, 2.5 um long or more, so that heads and links stay a small part of

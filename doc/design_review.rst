@@ -250,5 +250,5 @@ The plan's sections on the offset servo, the supply and the drawing of the remai
    * - 39
      - The network's resistor ratio was written upside down (R·n with 21 units gives q_p near 2.3), and a layout fault that shortens one unit by up to 16 % passes LVS, because netgen merges series units within 1 %.
      - Medium
-     - R/n and R·n are drawn from one rppd unit, with R/n always holding the more units. The counts are the pair nearest the predistorted 1/n², 12 units to 7 of 749 Ω (n = 0.764) in the drawn network, because the drawn network's own capacitance took n from 0.86 to 0.76 (Predistortion in the design note). The plan's 21 : 16 gives n = 0.873. The planted fault shorts a whole unit of R·n in the layout script only.
-     - Row rn_ratio of signoff/rc_net.toml (R·n over R/n from a DC testbench on the network alone, within 0.1 % of 7 : 12, where the counts the other way round read 1.71), the fault network_unit_shorted caught by lvs there, the layout test of unit counts in tests/test_layout.py, which also requires more units in R/n, and the check in cells/rc_net.py that refuses the other order.
+     - R/n and R·n are drawn from one rppd unit, with R/n always holding the more units. The counts are the pair nearest the predistorted 1/n², 10 units to 6 of 894 Ω (n = 0.775) in the drawn network, because the drawn network's own capacitance took n from 0.86 to 0.77 (Predistortion in the design note). The plan's 21 : 16 gives n = 0.873. The planted fault shorts a whole unit of R·n in the layout script only.
+     - Row rn_ratio of signoff/rc_net.toml (R·n over R/n from a DC testbench on the network alone, within 0.1 % of 6 : 10, where the counts the other way round read 1.67), the fault network_unit_shorted caught by lvs there, the layout test of unit counts in tests/test_layout.py, which also requires more units in R/n, and the check in cells/rc_net.py that refuses the other order.

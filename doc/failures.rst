@@ -162,7 +162,7 @@ Network, bias, buffer and servo drawn
 These were met while drawing the other four blocks, each in ``signoff run`` on its own configuration (signoff/rc_net.toml, bias.toml, buffer.toml and servo.toml) unless another testbench is named.
 
 q_p 2.87 with the first drawn network
-   Met in the ac testbench at tt with the network extracted (core extracted, other blocks as schematics). The first network drew R/n and R·n from 35 and 26 units of 242 Ω, and its own capacitance came to about 67 fF at N1, 31 fF at Z and 44 fF across R·n, against the schematic's estimates of 4 fF, 4 fF and none. The model puts -11 %, -13 % and -8 % of q_p on the three. The straps of N1 and Z in the MIM array were reordered from row to row so that only straps inside a row face each other, the units were made longer (12 and 7 units of 749 Ω), and the network was predistorted again in six steps (steps 7 to 12 of Predistortion in the design note). The model now carries the capacitance across R·n.
+   Met in the ac testbench at tt with the network extracted (core extracted, other blocks as schematics). The first network drew R/n and R·n from 35 and 26 units of 242 Ω, and its own capacitance came to about 67 fF at N1, 31 fF at Z and 44 fF across R·n, against the schematic's estimates of 4 fF, 4 fF and none. The model puts -11 %, -13 % and -8 % of q_p on the three. The straps of N1 and Z in the MIM array were reordered from row to row so that only straps inside a row face each other, the units were made longer (10 and 6 units of 894 Ω), and the network was predistorted again in four steps (steps 7 to 10 of Predistortion in the design note). The model now carries the capacitance across R·n.
 
 Off-grid shapes in the network
    The kit's deck refused shapes placed at the centres of 6.615 µm MIM units, off the 5 nm grid. layout/draw.py now snaps every box to the grid.
@@ -190,6 +190,9 @@ Servo MIM above the kit's largest unit
 
 Servo wiring at Z
    The servo's first layout put 43 fF and 1.38 µS on Z through long tracks out past the capacitors, and q_p fell to 3.15 at tt (ac testbench). The output cascodes now sit side by side and Z is joined on Metal3 inside their row (about 1.2 fF). A later cut still missed en_low_qp (-0.281 % against 0.2 %) through coupling from Z to the cascode sources, which the drains now face away from.
+
+q_p 4.77 at fast_cold_high_r
+   Met in the ac testbench at the crossings (doc/results/crossings.toml at commit 482a6e8) with q_p aimed at 4.28 at tt to centre the five corners in 3.6 to 4.5: the crossing of ff devices, wcs passives, -40 °C and 3.6 V read 4.77, 0.6 % under the specification's 4.8, because the drawn network's own capacitance does not follow the MIM's corner. The network went back to q_p 4.11 at tt, which centres the corners and crossings in 3.4 to 4.8 (3.49 to 4.62).
 
 Device probes on extracted blocks
    The offset, buffer and servo loading testbenches read currents from devices inside the bias, the buffer and the servo by name, which the extraction renames. They now read each current across a resistor copy on the node's voltage, or from node voltages alone.

@@ -25,10 +25,10 @@ An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM
 | ccii | cells/ccii.sp | Y X ZN ZP VBN VBP VCN VCP VDD VSS | drawn in core | |
 | gain_mirror | cells/gain_mirror.sp | ZN ZP Z VCN VCP VDD VSS | drawn in core | |
 | core | cells/core.sp | Y X Z VBN VBP VCN VCP VDD VSS | drawn, layout/core.py | 20,998 |
-| rc_net | cells/rc_net.sp, typed out by cells/rc_net.py | IN X N1 Z VCM VSS | drawn, layout/rc_net.py | 10,275 |
+| rc_net | cells/rc_net.sp, typed out by cells/rc_net.py | IN X N1 Z VCM VSS | drawn, layout/rc_net.py | 10,637 |
 | buffer | cells/buffer.sp | IN OUT VBN VBP VDD VSS | drawn, layout/buffer.py | 4,584 |
 | servo | cells/servo.sp | OUT VCM Z EN VBN VBP VCN VCP VDD VSS | drawn, layout/servo.py | 28,948 |
-| boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | the five blocks, not yet drawn as one cell | 68,632 in the blocks |
+| boxkey | cells/boxkey.sp | IN OUT VCM EN VDD VSS | the five blocks, not yet drawn as one cell | 68,994 in the blocks |
 
 | Pin | Function |
 |---|---|
