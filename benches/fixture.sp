@@ -3,10 +3,13 @@
 * servo mode, 1 for EN high and 0 for EN low
 .param en=1
 
-* start points for the cascoded bias lines of both sections, from tt. without them klu finds no
-* operating point in some mismatch samples (seed 44 at tt), where the sparse solver does.
+* start points for the bias lines, the signal nodes and the servo's integrator of both sections.
+* without them klu finds no operating point in some mismatch samples (seeds 44, 47, 59, 78 and 79
+* at tt), where the sparse solver does.
 .nodeset v(xdut.vbn)=0.9 v(xdut.vbp)={vdd-0.97} v(xdut.vcn)=1.37 v(xdut.vcp)={vdd-1.33}
 .nodeset v(xload.vbn)=0.9 v(xload.vbp)={vdd-0.97} v(xload.vcn)=1.37 v(xload.vcp)={vdd-1.33}
+.nodeset v(xdut.x)={vdd/2} v(xdut.z)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.xservo.vint)={vdd/2} v(xdut.xservo.outf)={vdd/2}
+.nodeset v(xload.x)={vdd/2} v(xload.z)={vdd/2} v(xload.n1)={vdd/2} v(xload.xservo.vint)={vdd/2} v(xload.xservo.outf)={vdd/2}
 
 * measured biquad, on its own supply
 vdd1 vdd1 0 {vdd}
