@@ -470,7 +470,8 @@ def write():
         commit=revision,
         characteristics=list_table(f"Over the five corners ({run})", header, electrical,
                                    widths=[26, 30, 9, 9, 9, 8]),
-        records=list_table("From the records in doc/results/ (monte_carlo.md, harmonics.md, transients.md)",
+        records=list_table("From the records in doc/results/ (monte_carlo.md, harmonics.md, and transients.md at commit "
+                           f"{record_commit('transients.md')})",
                            header, records, widths=[26, 30, 9, 9, 9, 8]),
         verification=list_table(f"Rows of the sign-off configurations ({run})",
                                 ["Row", "Limit", "From", "Status"], checks, widths=[40, 24, 14, 22]),
@@ -489,6 +490,14 @@ def write():
         **plots)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     readme(electrical, run)
+
+
+def record_commit(name):
+    """The commit that a record in doc/results/ says it was made at."""
+    found = re.search(r"at commit (\w+)", (ROOT / "doc" / "results" / name).read_text())
+    if not found:
+        raise DatasheetError(f"doc/results/{name} names no commit")
+    return found.group(1)
 
 
 def table_areas(reports):
