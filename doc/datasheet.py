@@ -470,7 +470,8 @@ def write():
         commit=revision,
         characteristics=list_table(f"Over the five corners ({run})", header, electrical,
                                    widths=[26, 30, 9, 9, 9, 8]),
-        records=list_table("From the records in doc/results/ (monte_carlo.md, harmonics.md, and transients.md at commit "
+        records=list_table(f"From the records in doc/results/ (monte_carlo.md at commit {record_commit('monte_carlo.md')}, "
+                           f"harmonics.md at commit {record_commit('harmonics.md')} and transients.md at commit "
                            f"{record_commit('transients.md')})",
                            header, records, widths=[26, 30, 9, 9, 9, 8]),
         verification=list_table(f"Rows of the sign-off configurations ({run})",
@@ -483,6 +484,7 @@ def write():
         harmonics=list_table("HD3 at OUT against amplitude at IN, 2 MHz (doc/results/harmonics.md, extracted blocks)",
                              ["Amplitude (Vpp)", "HD3 at tt (dBc)", "HD3 at slow_hot_low_r (dBc)"], amplitude_rows),
         samples=len(samples),
+        monte_carlo_commit=record_commit("monte_carlo.md"),
         f_inside=f"{int(f_good.sum())} of {len(samples)}", f_failing=seeds(~f_good),
         q_inside=f"{int(q_good.sum())} of {len(samples)}", q_failing=seeds(~q_good),
         areas=list_table(f"Drawn area ({run})", ["Block", "Area (µm²)"], table_areas(block_reports)),
@@ -637,7 +639,7 @@ Typical curves
 
 .. figure:: {histogram_plot}
 
-   q_p over {samples} mismatch samples at tt, with the limits 3.4 and 4.8 (doc/results/monte_carlo.md, extracted blocks).
+   q_p over {samples} mismatch samples at tt, with the limits 3.4 and 4.8 (doc/results/monte_carlo.md at commit {monte_carlo_commit}, the drawn core's extraction with the other blocks as schematics).
 
 .. figure:: {harmonics_plot}
 
@@ -691,7 +693,7 @@ Every row below was judged by signoff on the committed design. Rows named by the
 
 {verification}
 Mismatch
-   {f_inside} of {samples} mismatch samples at tt lie inside the typical window of f_p, 16.25 MHz to 16.91 MHz (failing seeds: {f_failing}), and {q_inside} inside q_p 3.4 to 4.8 (failing seeds: {q_failing}), in doc/results/monte_carlo.md.
+   {f_inside} mismatch samples at tt lie inside the typical window of f_p, 16.25 MHz to 16.91 MHz (failing seeds: {f_failing}), and {q_inside} inside q_p 3.4 to 4.8 (failing seeds: {q_failing}), in doc/results/monte_carlo.md at commit {monte_carlo_commit}.
 
 Model
    The model takes each corner's drawn network from its admittances, and the conveyor's gain, lag (a single pole and a delay), port impedance and output admittance from the core testbench, then solves the three-node network.
