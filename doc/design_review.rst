@@ -252,3 +252,58 @@ The plan's sections on the offset servo, the supply and the drawing of the remai
      - Medium
      - R/n and R·n are drawn from one rppd unit, with R/n always holding the more units. The counts are the pair nearest the predistorted 1/n², 10 units to 6 of 894 Ω (n = 0.775) in the drawn network, because the drawn network's own capacitance took n from 0.86 to 0.77 (Predistortion in the design note). The plan's 21 : 16 gives n = 0.873. The planted fault shorts a whole unit of R·n in the layout script only.
      - Row rn_ratio of signoff/rc_net.toml (R·n over R/n from a DC testbench on the network alone, within 0.1 % of 6 : 10, where the counts the other way round read 1.67), the fault network_unit_shorted caught by lvs there, the layout test of unit counts in tests/test_layout.py, which also requires more units in R/n, and the check in cells/rc_net.py that refuses the other order.
+   * - 40
+     - With only the operating system's directories on PATH, make and CI stopped at pip (externally managed environment, PEP 668), and CI could not see it because its PATH starts with another Python.
+     - Medium
+     - make creates .venv with the system site packages (which keep the klayout module), installs requirements.txt there when a package is missing, and runs every Python step and testbench script from it. .ci/run no longer calls pip.
+     - tests/test_new_user.py runs make in a fresh clone with only the tools' folders and /usr/bin on PATH, where python3 is the operating system's own.
+   * - 41
+     - The single-ended supply rejection is out of reach by its form: the supply enters inside the resonator and the buffer adds its own path above 25 MHz.
+     - High
+     - The pseudo-differential pair of the fourth-order filter, not built yet. The single-ended row keeps its best figure and five attempts.
+     - Not yet covered. Row psrr stays open in signoff/pending, and the pair is listed under fourth_order_cascade.
+   * - 42
+     - A cascode in triode under mismatch at slow_hot_low_r was recorded without the filter's figures for those seeds.
+     - Medium
+     - Not done yet: the ac and tran testbenches in the 12 seeds and a design with headroom of its own for the output cascodes.
+     - Not yet covered, listed under margin_target in signoff/pending.
+   * - 43
+     - A working overload hold was taken out for a failure of its operating point.
+     - Medium
+     - Not done yet: a hold with one DC state.
+     - Not yet covered, listed under servo_burst_settle in signoff/pending.
+   * - 44
+     - q_p over the supply and the supply rejection at f_p share a cause that was measured only once.
+     - Medium
+     - No core change for the supply was tried here. q_p over the supply was measured again with every block drawn (5.5 %, doc/results/temperature.md).
+     - Not yet covered for a core change, listed under qp_supply_target in signoff/pending.
+   * - 45
+     - The design note had grown past a note, with a corners table of about 470 lines.
+     - Low
+     - The buffer's corner table now refers to doc/results/crossings.md. The other wide tables have not been moved yet.
+     - Partly covered, by reading.
+   * - 46
+     - Section B's first network (n near 2.3 or 1.5) would clip its own Z, which swings 1 + n² times N1.
+     - Medium
+     - Belongs to the fourth-order filter, which is not built yet.
+     - Not yet covered, listed under fourth_order_cascade in signoff/pending.
+   * - 47
+     - The pair's supply rows at 40 dB would fail in nearly every run, because the pair's rejection rests on the mismatch of its two channels.
+     - Medium
+     - Belongs to the fourth-order filter, which is not built yet.
+     - Not yet covered, listed under fourth_order_cascade in signoff/pending.
+   * - 48
+     - A shared VCM behind 50 Ω sets the cascade's single-ended stopband near 50 dB.
+     - Medium
+     - Belongs to the fourth-order filter, which is not built yet.
+     - Not yet covered, listed under fourth_order_cascade in signoff/pending.
+   * - 49
+     - In the cascade, section A would drive a heavier load than it was signed off with (about 5.7 kΩ against 13.1 kΩ).
+     - Medium
+     - Belongs to the fourth-order filter, which is not built yet.
+     - Not yet covered, listed under fourth_order_cascade in signoff/pending.
+   * - 50
+     - The cascade's servo corner was taken for two equal sections, while each loop's gain scales with its R/n.
+     - Medium
+     - Belongs to the fourth-order filter, which is not built yet.
+     - Not yet covered, listed under fourth_order_cascade in signoff/pending.
