@@ -4,8 +4,9 @@
 .param en=1
 
 * start points for the bias lines, the signal nodes and the servo's integrator of both sections.
-* without them klu finds no operating point in some mismatch samples (seeds 44, 47, 59, 78 and 79
-* at tt), where the sparse solver does.
+* without them klu found no operating point in mismatch seeds 44, 47, 59, 78 and 79 at tt, which
+* the sparse solver found for the two seeds tried (44 and 47). seeds 51, 120, 122, 155 and 165
+* still fail with them.
 .nodeset v(xdut.vbn)=0.9 v(xdut.vbp)={vdd-0.97} v(xdut.vcn)=1.37 v(xdut.vcp)={vdd-1.33}
 .nodeset v(xload.vbn)=0.9 v(xload.vbp)={vdd-0.97} v(xload.vcn)=1.37 v(xload.vcp)={vdd-1.33}
 .nodeset v(xdut.x)={vdd/2} v(xdut.z)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.xservo.vint)={vdd/2} v(xdut.xservo.outf)={vdd/2}
