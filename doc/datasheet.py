@@ -533,7 +533,7 @@ TEMPLATE = """..
 Boxkey datasheet
 ================
 
-Boxkey is a second-order current-mode Sallen-Key lowpass section with its pole at 16.58 MHz and a pole Q of 4, for the anti-alias filter ahead of a pipeline ADC in an automotive FMCW radar's IF chain. It runs from one 3.3 V supply (3.0 V to 3.6 V) from -40 °C to 125 °C on IHP SG13G2 sg13_hv devices and is never trimmed. A class-AB current conveyor with a 5:8 gain mirror drives a predistorted RC network, and a class-AB source follower carries the filter's output to the next section. An offset servo senses OUT against VCM and returns a small current at Z, which removes the output offset and makes the section AC-coupled below a few kilohertz. EN turns the servo off for a DC-coupled section.
+Boxkey is a second-order current-mode Sallen-Key lowpass section with its pole at 16.58 MHz and a pole Q of 4, for the anti-alias filter ahead of a pipeline ADC in an automotive FMCW radar's IF chain. It runs from one 3.3 V supply (3.0 V to 3.6 V) from -40 °C to 125 °C on IHP SG13G2 sg13_hv devices and is never trimmed. A class-AB current conveyor with a 5:8 gain mirror drives a predistorted RC network, and a class-AB source follower carries the filter's output to the next section. An offset servo senses OUT against VCM and returns a small current at Z, which removes the section's own output offset and gives it a high-pass corner of a few kilohertz. EN turns the servo off for a DC-coupled section.
 
 ::
 
@@ -598,6 +598,10 @@ Operating conditions
    * - VCM, from a source of 50 Ω or less for each section
      -
      - VDD/2
+     -
+   * - DC level at IN
+     -
+     - VCM
      -
    * - EN
      - VSS
@@ -684,7 +688,7 @@ Loading OUT with the next section
    OUT is a follower sized for the IN of the next Boxkey, a {rin:.1f} kΩ resistor into a node held at VCM. Other loads, larger capacitances in particular, were not characterised.
 
 The mode input
-   EN is static. With EN high the servo holds OUT at VCM and the section passes nothing below f_hp. With EN low the servo's output stage is off and its integrator is held at VCM, so the section is DC-coupled, its raw offset can be read, and EN rising starts the loop from a balanced output.
+   EN is static. With EN high the servo holds OUT at VCM and the section passes no signal below f_hp. The servo takes out the section's own offset only, so the DC level at IN must be VCM. A DC level at IN that needs more current at Z than the servo's correction range leaves OUT off VCM. With EN low the servo's output stage is off and its integrator is held at VCM, so the section is DC-coupled, its raw offset can be read, and EN rising starts the loop from a balanced output.
 
 Verification
 ------------
