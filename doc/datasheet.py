@@ -470,9 +470,8 @@ def write():
         commit=revision,
         characteristics=list_table(f"Over the five corners ({run})", header, electrical,
                                    widths=[26, 30, 9, 9, 9, 8]),
-        records=list_table(f"From the records in doc/results/ (monte_carlo.md at commit {record_commit('monte_carlo.md')}, "
-                           f"harmonics.md at commit {record_commit('harmonics.md')} and transients.md at commit "
-                           f"{record_commit('transients.md')})",
+        records=list_table(f"From the records in doc/results/ ({record_source('monte_carlo.md')}, "
+                           f"{record_source('harmonics.md')} and {record_source('transients.md')})",
                            header, records, widths=[26, 30, 9, 9, 9, 8]),
         verification=list_table(f"Rows of the sign-off configurations ({run})",
                                 ["Row", "Limit", "From", "Status"], checks, widths=[40, 24, 14, 22]),
@@ -492,6 +491,17 @@ def write():
         **plots)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     readme(electrical, run)
+
+
+def record_source(name):
+    """A record's name, commit and netlist, for a table's caption."""
+    found = re.search(r"The netlist was (every drawn block's|the drawn core's) C-only extraction",
+                      (ROOT / "doc" / "results" / name).read_text())
+    if not found:
+        raise DatasheetError(f"doc/results/{name} names no netlist")
+    netlist = ("the extracted blocks" if found.group(1) == "every drawn block's"
+               else "the extracted core with the other blocks as schematics")
+    return f"{name} at commit {record_commit(name)} on {netlist}"
 
 
 def record_commit(name):
@@ -688,7 +698,7 @@ Loading OUT with the next section
    OUT is a follower sized for the IN of the next Boxkey, a {rin:.1f} kΩ resistor into a node held at VCM. Other loads, larger capacitances in particular, were not characterised.
 
 The mode input
-   EN is static. With EN high the servo holds OUT at VCM and the section passes no signal below f_hp. The servo takes out the section's own offset only, so the DC level at IN must be VCM. A DC level at IN that needs more current at Z than the servo's correction range leaves OUT off VCM. With EN low the servo's output stage is off and its integrator is held at VCM, so the section is DC-coupled, its raw offset can be read, and EN rising starts the loop from a balanced output.
+   EN is static. With EN high the servo holds OUT at VCM and the section passes no signal below f_hp. The servo takes out the section's own offset only, so a DC level at IN away from VCM that needs more current at Z than the servo's correction range leaves OUT off VCM. With EN low the servo's output stage is off and its integrator is held at VCM, so the section is DC-coupled, its raw offset can be read, and EN rising starts the loop from a balanced output.
 
 Verification
 ------------
