@@ -17,7 +17,7 @@ Boxkey is a current-mode Sallen-Key lowpass biquad with its pole at 16.58 MHz an
 
 The input voltage becomes a current in R_in and enters X, which the conveyor holds at VCM. The current amplifier copies that current, scales it by 1.6 and drives it out of Z into the node between R·n and C·m. The filter output is N1, and a PMOS source follower carries it to the next biquad. A constant-gm bias on an rppd resistor makes the conveyor's resistance and delay track the network's resistors.
 
-An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM capacitor and returns a small current at Z, which removes the output offset and makes the section a high-pass below f_hp (7.36 kHz at tt in the sign-off run of the results below, extracted core). EN high turns it on. EN low turns it off, for a DC-coupled section and to read the raw offset.
+An offset servo senses OUT against VCM, integrates the difference on a 10 pF MIM capacitor and returns a small current at Z, which removes the output offset and makes the section a high-pass below f_hp (7.52 kHz at tt in the sign-off run of the results below, every block extracted). EN high turns it on. EN low turns it off, for a DC-coupled section and to read the raw offset.
 
 | Block | File | Ports | View | Area (µm²) |
 |---|---|---|---|---|
